@@ -8,13 +8,13 @@ Vsupply vdd 0 {vdd}
 Vcal_src cal 0 {vdd}
 
 * PINS
-* Ten cycles each at VCM, plus vpins and minus vpins from 4 us, changing in P2, so one
+* At VCM, then plus vpins from 20.75 us and minus vpins from 30.75 us, changing in P2, so one
 * integrator with one mismatch draw sees all three.
 .param tc=0.75u
-Vinp_src inp_s 0 pwl(0 0.9 {14u+tc} 0.9 {14u+tc+2n} {0.9+vpins/2} {24u+tc} {0.9+vpins/2}
-+ {24u+tc+2n} {0.9-vpins/2})
-Vinn_src inn_s 0 pwl(0 0.9 {14u+tc} 0.9 {14u+tc+2n} {0.9-vpins/2} {24u+tc} {0.9-vpins/2}
-+ {24u+tc+2n} {0.9+vpins/2})
+Vinp_src inp_s 0 pwl(0 0.9 {20u+tc} 0.9 {20u+tc+2n} {0.9+vpins/2} {30u+tc} {0.9+vpins/2}
++ {30u+tc+2n} {0.9-vpins/2})
+Vinn_src inn_s 0 pwl(0 0.9 {20u+tc} 0.9 {20u+tc+2n} {0.9-vpins/2} {30u+tc} {0.9-vpins/2}
++ {30u+tc+2n} {0.9+vpins/2})
 Rinp inp_s inp 100
 Rinn inn_s inn 100
 
@@ -22,9 +22,10 @@ Rinn inn_s inn 100
 * Reference plates and the trim plate are held at VCM.
 Xdut vdd 0 inp inn vcm vcmx vcm vcm vcm lowrange cal rsts rstsb
 + p1 p1b p1e p1eb p2 p2b p2e p2eb s3 s4 s5 xp xn out1p out1n out1p out1n cmfb_dut
-+ vbp1 vbn1 vrn1 vrp1 cds_integrator
++ vbp1 vbn1 vrn1 vrp1
++ dut_gnp dut_gnn dut_gpp dut_gpn dut_gnp dut_gnn dut_gpp dut_gpn cds_integrator
 Xload vdd 0 out1p out1n x2load_p x2load_n out2p out2n out2p out2n cmfb_load vcm vcm vcm vcmx
-+ rsts rstsb p1 p1b p1e p1eb p2 p2b p2e p2eb vbp2 vbn2 vrn2 vrp2 integrator2
++ rsts rstsb p1 p1b p1e p1eb p2 p2b p2e p2eb vbp2 vbn2 integrator2
 
 * STARTING POINT
 * The islands and the CMFB control nodes have no DC path, so the operating point starts them
@@ -34,22 +35,26 @@ Xload vdd 0 out1p out1n x2load_p x2load_n out2p out2n out2p out2n cmfb_load vcm 
 * RUN
 * The same integrator runs twice, first with the pins at VCM throughout and then with the pin
 * steps, so the offset's slow drift over the run cancels in the difference. States are read
-* late in P1 of cycles 6 to 13, 16 to 23 and 26 to 33.
+* late in P1 of cycles 12 to 19, 22 to 29 and 32 to 39.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out1p) v(out1n)
+save v(out1p) v(out1n) v(out2p) v(out2n)
 set stepped = $&pins_level
 alterparam vpins = 0
 reset
-tran 10n 34u 0 20n
+tran 10n 40u 0 20n
 let s1 = v(out1p) - v(out1n)
-wrdata reference.txt s1
+let cm1 = (v(out1p) + v(out1n))/2
+let cm2 = (v(out2p) + v(out2n))/2
+wrdata reference.txt s1 cm1 cm2
 alterparam vpins = $stepped
 reset
-tran 10n 34u 0 20n
+tran 10n 40u 0 20n
 let s1 = v(out1p) - v(out1n)
-wrdata states.txt s1
+let cm1 = (v(out1p) + v(out1n))/2
+let cm2 = (v(out2p) + v(out2n))/2
+wrdata states.txt s1 cm1 cm2
 .endc
 .end

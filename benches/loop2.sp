@@ -13,7 +13,7 @@ Rout1n vcm out1n 1k
 
 * INTEGRATOR
 Xt vdd 0 out1p out1n xt_p xt_n ot_p ot_n ft_p ft_n cmfb_t vcm vcm vcm vcmx lo hi
-+ lo hi lo hi hi lo hi lo vbp2 vbn2 vrn2 vrp2 integrator2
++ lo hi lo hi hi lo hi lo vbp2 vbn2 integrator2
 Xcomp vdd 0 ot_p ot_n lo d d_b comparator
 
 * OPERATING POINT

@@ -39,19 +39,23 @@ Cbit bit 0 50f
 .ic v(xdut.xp)=0.4 v(xdut.xn)=0.4 v(xdut.x2p)=0.4 v(xdut.x2n)=0.4 v(xdut.cmfb1)=0.67 v(xdut.cmfb2)=0.63
 
 * RUN
-* Cycle n starts at 4 us + n us; its bit is read 250 ns into the next cycle.
+* Cycle n starts at 4 us + n us; its bit is read 250 ns into the next cycle. Every decision
+* after the reset is checked against the sign of OUT2 at the comparator's firing edge.
 * 32 settling cycles and 256 counted cycles end at 293 us.
 * KLU cuts the run time by a fifth here. The other decks keep the default solver, because KLU
 * mis-solved the trim DAC's tree of off switches in a DC sweep.
 .option klu
 .control
 set num_threads=1
-save v(bit) v(vdd) i(vsupply)
+save v(bit) v(vdd) i(vsupply) v(xdut.out2p) v(xdut.out2n) v(xdut.ckc)
 tran 10n 293.5u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata bit.txt v(bit)
 wrdata level.txt input_level
+let out2 = v(xdut.out2p) - v(xdut.out2n)
+let ckc = v(xdut.ckc)
+wrdata decisions.txt out2 ckc v(bit)
 let supply_power = -v(vdd)*i(vsupply)
 meas tran average_power avg supply_power from=36u to=292u
 let power_mw = average_power*1000

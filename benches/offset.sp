@@ -23,10 +23,11 @@ Rdb db_s db 1k
 * The trim plate switches between VCM and VCM, as at mid-code; the trim bench covers the DAC.
 Xdut vdd 0 inp inn vcm vcmx vcm ref1p ref1n lowrange cal rsts rstsb
 + p1 p1b p1e p1eb p2 p2b p2e p2eb s3 s4 s5 xp xn out1p out1n out1p out1n cmfb_dut
-+ vbp1 vbn1 vrn1 vrp1 cds_integrator
++ vbp1 vbn1 vrn1 vrp1
++ dut_gnp dut_gnn dut_gpp dut_gpn dut_gnp dut_gnn dut_gpp dut_gpn cds_integrator
 Xref1 vdd 0 vrefp vrefn vcm db d p1r p1rb p2 p2b ref1p ref1n ref_switches
 Xload vdd 0 out1p out1n x2load_p x2load_n out2p out2n out2p out2n cmfb_load ref2p ref2n vcm vcmx rsts rstsb
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb vbp2 vbn2 vrn2 vrp2 integrator2
++ p1 p1b p1e p1eb p2 p2b p2e p2eb vbp2 vbn2 integrator2
 Xref2 vdd 0 vrefp vrefn vcm d db p2 p2b p1 p1b ref2p ref2n ref_switches
 
 * STARTING POINT
@@ -35,14 +36,17 @@ Xref2 vdd 0 vrefp vrefn vcm d db p2 p2b p1 p1b ref2p ref2n ref_switches
 .ic v(xp)=0.4 v(xn)=0.4 v(cmfb_dut)=0.67 v(x2load_p)=0.4 v(x2load_n)=0.4 v(cmfb_load)=0.63
 
 * RUN
-* States are read late in P1 of cycles 6, 8, ... 20.
+* States are read late in P1 of cycles 12, 14, ... 26, once both output common modes have
+* settled after the reset.
 .control
 set num_threads=1
-save v(out1p) v(out1n)
-tran 10n 21u 0 20n
+save v(out1p) v(out1n) v(out2p) v(out2n)
+tran 10n 27u 0 20n
 let s1 = v(out1p) - v(out1n)
+let cm1 = (v(out1p) + v(out1n))/2
+let cm2 = (v(out2p) + v(out2n))/2
 set wr_singlescale
 set wr_vecnames
-wrdata states.txt s1
+wrdata states.txt s1 cm1 cm2
 .endc
 .end

@@ -12,20 +12,21 @@ Rinp in_s inp 100
 Rinn in_s inn 100
 
 * TRIM CODES
-* Ten cycles each of codes 0, 31, 32 and 63 from 4 us, changing in P2.
+* Codes 0, 31, 32 and 63 in turn, changing in P2 at 20.75, 30.75 and 40.75 us.
 .param tc=0.75u
-Vlow_bits low 0 pwl(0 0 {14u+tc} 0 {14u+tc+2n} {vdd} {24u+tc} {vdd} {24u+tc+2n} 0
-+ {34u+tc} 0 {34u+tc+2n} {vdd})
-Vhigh_bit high 0 pwl(0 0 {24u+tc} 0 {24u+tc+2n} {vdd})
+Vlow_bits low 0 pwl(0 0 {20u+tc} 0 {20u+tc+2n} {vdd} {30u+tc} {vdd} {30u+tc+2n} 0
++ {40u+tc} 0 {40u+tc+2n} {vdd})
+Vhigh_bit high 0 pwl(0 0 {30u+tc} 0 {30u+tc+2n} {vdd})
 Xtrim vdd 0 vrefp vrefn low low low low low high vtrim trim_dac
 
 * FIRST INTEGRATOR WITH THE SECOND AS LOAD
 * Reference plates are held at VCM.
 Xdut vdd 0 inp inn vcm vcmx vtrim vcm vcm lowrange cal rsts rstsb
 + p1 p1b p1e p1eb p2 p2b p2e p2eb s3 s4 s5 xp xn out1p out1n out1p out1n cmfb_dut
-+ vbp1 vbn1 vrn1 vrp1 cds_integrator
++ vbp1 vbn1 vrn1 vrp1
++ dut_gnp dut_gnn dut_gpp dut_gpn dut_gnp dut_gnn dut_gpp dut_gpn cds_integrator
 Xload vdd 0 out1p out1n x2load_p x2load_n out2p out2n out2p out2n cmfb_load vcm vcm vcm vcmx
-+ rsts rstsb p1 p1b p1e p1eb p2 p2b p2e p2eb vbp2 vbn2 vrn2 vrp2 integrator2
++ rsts rstsb p1 p1b p1e p1eb p2 p2b p2e p2eb vbp2 vbn2 integrator2
 
 * STARTING POINT
 * The islands and the CMFB control nodes have no DC path, so the operating point starts them
@@ -33,14 +34,16 @@ Xload vdd 0 out1p out1n x2load_p x2load_n out2p out2n out2p out2n cmfb_load vcm 
 .ic v(xp)=0.4 v(xn)=0.4 v(cmfb_dut)=0.67 v(x2load_p)=0.4 v(x2load_n)=0.4 v(cmfb_load)=0.63
 
 * RUN
-* States are read late in P1 of cycles 6 to 13, 16 to 23, 26 to 33 and 36 to 43.
+* States are read late in P1 of cycles 12 to 19, 22 to 29, 32 to 39 and 42 to 49.
 .control
 set num_threads=1
-save v(out1p) v(out1n)
-tran 10n 44u 0 20n
+save v(out1p) v(out1n) v(out2p) v(out2n)
+tran 10n 50u 0 20n
 let s1 = v(out1p) - v(out1n)
+let cm1 = (v(out1p) + v(out1n))/2
+let cm2 = (v(out2p) + v(out2n))/2
 set wr_singlescale
 set wr_vecnames
-wrdata states.txt s1
+wrdata states.txt s1 cm1 cm2
 .endc
 .end

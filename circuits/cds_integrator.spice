@@ -1,4 +1,5 @@
 .subckt ota_main VDD VSS XP XN OUTP OUTN SENSEP SENSEN CMFB VCM P1 P1B P2 P2B VBP1 VBN1 VRN1 VRP1
++ GNP GNN GPP GPN CGNP CGNN CGPP CGPN
 
 * INPUT PAIR
 * 112 units of 4/2, 280 uA
@@ -13,12 +14,14 @@ XMSP FP CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 XMSN FN CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=76
 
 * CASCODES
+* Each cascode gate CG* is a port apart from its booster output G*, joined one level up, so that
+* a loop bench can open every booster loop.
 * 40/1 LVT, 50 uA
-XMNCP OUTP GNP FP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMNCN OUTN GNN FN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNCP OUTP CGNP FP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNCN OUTN CGNN FN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 150/0.35 LVT in its own well, 0.55 V gate-source at ss_cold leaves the booster input saturated
-XMPCP OUTP GPP TP TP sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.6 ps=300.6
-XMPCN OUTN GPN TN TN sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.6 ps=300.6
+XMPCP OUTP CGPP TP TP sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.6 ps=300.6
+XMPCN OUTN CGPN TN TN sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.6 ps=300.6
 * 20 units of 4/2, 50 uA
 XMTP TP VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20
 XMTN TN VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20
@@ -105,12 +108,14 @@ CwCB VDD VSS 20f
 
 .subckt cds_integrator VDD VSS INP INN VCM VCMX VTRIM REFP REFN LOWRANGE CAL RSTS RSTSB
 + P1 P1B P1E P1EB P2 P2B P2E P2EB S3 S4 S5 XP XN OUTP OUTN FBP FBN CMFB
-+ VBP VBN VRN VRP
++ VBP VBN VRN VRP GNP GNN GPP GPN CGNP CGNN CGPP CGPN
 
 * OTA
 * The CMFB senses the feedback side, so a probe between OUT and FB opens both loops. Its control
-* node is a port only so that a loop bench can give it a DC operating point.
-Xota VDD VSS XP XN OUTP OUTN FBP FBN CMFB VCM P1 P1B P2 P2B VBP VBN VRN VRP ota_main
+* node is a port only so that a loop bench can give it a DC operating point. The booster outputs
+* G* and the cascode gates CG* are joined one level up like OUT and FB.
+Xota VDD VSS XP XN OUTP OUTN FBP FBN CMFB VCM P1 P1B P2 P2B VBP VBN VRN VRP
++ GNP GNN GPP GPN CGNP CGNN CGPP CGPN ota_main
 
 * MODE INVERTERS
 XMcal_n CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -238,6 +243,18 @@ XMrstn PN RSTS VCMX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * 4/0.15 and 8/0.15, about 300 ohm, so the OTA, open in P1 during reset, leaves under 20 mV across it
 XMrsto_n FBP RSTS FBN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrsto_p FBP RSTSB FBN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* CMFB RESET
+* RSTS also puts the CMFB capacitors at their steady-state charge, VBN less VCM, so the output
+* common mode starts settled when the reset ends. The CMFB control is a gate node, so 0.84/0.15
+* is plenty, and a half-size dummy on RSTSB takes back its channel charge, which would
+* otherwise shift the output common mode by some 15 mV for many cycles. 4/0.15 and 8/0.35 LVT
+* gates hold the outputs within a few mV of VCM against the OTA's common-mode current.
+XMrcm CMFB RSTS VBN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMrcmd CMFB RSTSB CMFB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMrcp_n FBP RSTS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrcp_p FBP RSTSB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMrcn_n FBN RSTS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrcn_p FBN RSTSB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ESTIMATED WIRE LOADS
 * MIM bottom plates at about 5 % of the capacitor, routing at the virtual ground and the switched plates

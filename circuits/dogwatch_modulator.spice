@@ -9,14 +9,15 @@ Xclock VDD VSS CLK RST P1 P1B P1E P1EB P1R P1RB P2 P2B P2E P2EB S3 S4 S5 RSTS RS
 * Its outputs and feedback plates are joined here; a loop bench opens them instead.
 Xint1 VDD VSS INP INN VCM VCMX VTRIM REF1P REF1N LOWRANGE CAL RSTS RSTSB
 + P1 P1B P1E P1EB P2 P2B P2E P2EB S3 S4 S5 XP XN OUT1P OUT1N OUT1P OUT1N CMFB1
-+ VBP1 VBN1 VRN1 VRP1 cds_integrator
++ VBP1 VBN1 VRN1 VRP1
++ GNP1 GNN1 GPP1 GPN1 GNP1 GNN1 GPP1 GPN1 cds_integrator
 * D and DB are crossed: a one puts VREFN on the positive plate in P1, because this stage inverts.
 Xref1 VDD VSS VREFP VREFN VCM DB D P1R P1RB P2 P2B REF1P REF1N ref_switches
 Xtrim VDD VSS VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VTRIM trim_dac
 
 * SECOND INTEGRATOR
 Xint2 VDD VSS OUT1P OUT1N X2P X2N OUT2P OUT2N OUT2P OUT2N CMFB2 REF2P REF2N VCM VCMX RSTS RSTSB
-+ P1 P1B P1E P1EB P2 P2B P2E P2EB VBP2 VBN2 VRN2 VRP2 integrator2
++ P1 P1B P1E P1EB P2 P2B P2E P2EB VBP2 VBN2 integrator2
 Xref2 VDD VSS VREFP VREFN VCM D DB P2 P2B P1 P1B REF2P REF2N ref_switches
 
 * QUANTISER

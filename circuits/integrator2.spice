@@ -1,4 +1,4 @@
-.subckt ota_second VDD VSS XP XN OUTP OUTN SENSEP SENSEN CMFB VCM P1 P1B P2 P2B VBP2 VBN2 VRN2 VRP2
+.subckt ota_second VDD VSS XP XN OUTP OUTN SENSEP SENSEN CMFB VCM P1 P1B P2 P2B VBP2 VBN2
 
 * INPUT PAIR
 * 32 units of 4/2, 40 uA
@@ -16,49 +16,28 @@ XMSFN FN VBN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 
 * CASCODES
 * 10/1 LVT, 15 uA
-XMNCP OUTP GNP FP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNCN OUTN GNN FN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 40/0.35 LVT in its own well, low gate-source voltage keeps the booster input saturated
-XMPCP OUTP GPP TP TP sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPCN OUTN GPN TN TN sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNCP OUTP CGN FP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNCN OUTN CGN FN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 40/0.35 LVT in its own well, in weak inversion, so its gate sits close to TP
+XMPCP OUTP CGP TP TP sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPCN OUTN CGP TN TN sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 12 units of 4/2, 15 uA
 XMTP TP VBP2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
 XMTN TN VBP2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
 
-* NMOS CASCODE BOOSTERS
-* 2 units of 4/2, 2.5 uA tail
-XMBNTP BNSP VBP2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-XMBNAP GNP FP BNSP VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBNBP BNDP VRN2 BNSP VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBNLP BNDP BNDP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBNMP GNP BNDP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBNTN BNSN VBP2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-XMBNAN GNN FN BNSN VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBNBN BNDN VRN2 BNSN VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBNLN BNDN BNDN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBNMN GNN BNDN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* PMOS CASCODE BOOSTERS
-* 2 units of 2/1, 2.5 uA tail
-XMBPTP BPSP VBN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-XMBPAP GPP TP BPSP VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBPBP BPDP VRP2 BPSP VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4/2 LVT mirror, keeps the diode-side input out of triode
-XMBPLP BPDP BPDP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBPMP GPP BPDP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBPTN BPSN VBN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-XMBPAN GPN TN BPSN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBPBN BPDN VRP2 BPSN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBPLN BPDN BPDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBPMN GPN BPDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* BOOSTER COMPENSATION
-* 0.2 pF to VDD, PMOS booster loop near 17 MHz with 72 degrees
-XCBPP GPP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCBPN GPN VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 0.1 pF to VSS, NMOS booster loop near 20 MHz with 75 degrees
-XCBNP GNP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCBNN GNN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* CASCODE BIAS
+* This stage's errors are shaped by the first integrator's gain, so plain cascodes (about 57 dB)
+* serve and need no boosters. Each gate comes from a diode of higher current density than its
+* cascode, so FP and TP keep about 0.2 V across the sinks and sources at every corner.
+* 4/2 source unit, 1.25 uA into a 0.42/4 LVT diode
+XMGNS CGN VBP2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGND CGN CGN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 2/1 sink unit, 1.25 uA out of a 1/1 LVT diode in its own well
+XMGPS CGP VBN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGPD CGP CGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.1 pF each, keeps the output swing off the shared gates
+XCGN CGN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCGP CGP VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * SWITCHED-CAPACITOR CMFB
 * 7x7 MIM, 0.1 pF per side
@@ -103,11 +82,11 @@ CwCB VDD VSS 20f
 .ends ota_second
 
 .subckt integrator2 VDD VSS OUT1P OUT1N X2P X2N OUT2P OUT2N FB2P FB2N CMFB REFP REFN VCM VCMX RSTS RSTSB
-+ P1 P1B P1E P1EB P2 P2B P2E P2EB VBP VBN VRN VRP
++ P1 P1B P1E P1EB P2 P2B P2E P2EB VBP VBN
 
 * OTA
 * CI2 and the CMFB sit on the feedback side FB2, joined to OUT2 one level up like the first integrator.
-Xota VDD VSS X2P X2N OUT2P OUT2N FB2P FB2N CMFB VCM P1 P1B P2 P2B VBP VBN VRN VRP ota_second
+Xota VDD VSS X2P X2N OUT2P OUT2N FB2P FB2N CMFB VCM P1 P1B P2 P2B VBP VBN ota_second
 
 * CAPACITORS
 * CS2 0.25 pF, CR2 0.05 pF and CI2 0.625 pF give a2 = 0.4 and b2 = 0.08; top plates face the OTA input.
@@ -145,6 +124,18 @@ XMrxn X2N RSTS VCMX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * 4/0.15 and 8/0.15, about 300 ohm against the OTA's output current
 XMro_n FB2P RSTS FB2N VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMro_p FB2P RSTSB FB2N VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* CMFB RESET
+* RSTS also puts the CMFB capacitors at their steady-state charge, VBN less VCM, so the output
+* common mode starts settled when the reset ends. The CMFB control is a gate node, so 0.84/0.15
+* is plenty, and a half-size dummy on RSTSB takes back its channel charge, which would
+* otherwise shift the output common mode by some 15 mV for many cycles. 4/0.15 and 8/0.35 LVT
+* gates hold the outputs within a few mV of VCM against the OTA's common-mode current.
+XMrcm CMFB RSTS VBN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMrcmd CMFB RSTSB CMFB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMrcp_n FB2P RSTS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrcp_p FB2P RSTSB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMrcn_n FB2N RSTS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrcn_p FB2N RSTSB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ESTIMATED WIRE LOADS
 * MIM bottom plates at about 5 % of the capacitor, routing on the plates and the OTA input

@@ -92,6 +92,40 @@ def bitstream(time, bit_voltage, period, first_cycle, cycles, phase, threshold, 
     return np.where(level > threshold, 1, -1)
 
 
+def rising_edges(time, signal, threshold):
+    """Times at which the signal rises through the threshold, by linear interpolation."""
+    time, signal = _pair("time", time, "signal", signal)
+    above = signal > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    v0, v1 = signal[index], signal[index + 1]
+    return time[index] + (threshold - v0) / (v1 - v0) * (time[index + 1] - time[index])
+
+
+def wrong_decisions(time, difference, clock, bit, threshold, margin, read_delay, t_start):
+    """Decisions whose bit disagrees with the sign of the comparator input.
+
+    The input difference is read at each rising clock edge after t_start and the bit
+    read_delay later; a one must follow a positive difference. Edges where the
+    difference is within margin of zero are not judged. Returns (wrong, judged).
+    """
+    time, difference = _pair("time", time, "difference", difference)
+    clock = _vector("clock", clock)
+    bit = _vector("bit", bit)
+    if clock.size != time.size or bit.size != time.size:
+        raise ValueError("clock and bit must have one value for each time point")
+    if margin < 0 or read_delay <= 0:
+        raise ValueError("margin must be non-negative and read_delay positive")
+    edges = rising_edges(time, clock, threshold)
+    edges = edges[(edges > t_start) & (edges + read_delay <= time[-1])]
+    if edges.size == 0:
+        raise ValueError(f"no rising clock edge after {t_start:g} s")
+    level = np.interp(edges, time, difference)
+    judged = np.abs(level) > margin
+    ones = np.interp(edges + read_delay, time, bit) > threshold
+    wrong = judged & (ones != (level > 0))
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
+
+
 def mean_error_pct(bits, u):
     """Distance of the bitstream mean from the normalised input u, in percent."""
     bits = _vector("bits", bits)
@@ -192,6 +226,16 @@ def settle_time(time, signal, target, tolerance, t_start):
         return float(t_start)
     i = outside[-1]
     return float(grid[i] + error[i] / (error[i] - error[i + 1]) * (grid[i + 1] - grid[i]))
+
+
+def drift(time, signal, t_start, t_end):
+    """How far the signal at t_start lies from its value at t_end."""
+    time, signal = _pair("time", time, "signal", signal)
+    if not time[0] <= t_start < t_end <= time[-1]:
+        raise ValueError(f"{t_start:g} to {t_end:g} s not inside the record "
+                         f"{time[0]:g} to {time[-1]:g} s")
+    start, end = np.interp([t_start, t_end], time, signal)
+    return float(abs(start - end))
 
 
 # INTEGRATOR OFFSET

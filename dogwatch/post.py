@@ -10,7 +10,7 @@ FIRST_COUNTED = 37          # cycle 32 after the reset ends at 4 us, read in the
 COUNTED = 256
 BIT_PHASE = 0.25e-6
 STATE_PHASE = 0.45e-6       # late in P1, where the first integrator holds its new state
-FIRST_STATE = 6             # two cycles after the reset ends
+FIRST_STATE = 12            # eight cycles after the reset ends, past the common-mode settling
 STATES = 16
 OFFSET_STATES = 8
 CHARGE_GAIN = 0.2           # C1/C2 in the high range
@@ -20,14 +20,20 @@ TRIM_CODES = (0, 31, 32, 63)
 SEGMENT_CYCLES = 10
 VCM = 0.9
 CM_TOLERANCE = 0.05
-LOOP_NETWORKS = {"loop": ("t", "h", "c"), "loop2": ("t",)}
+LOOP_NETWORKS = {"loop": ("t", "h", "c"), "boostn": ("tn", "hn"), "boostp": ("tp", "hp"),
+                 "loop2": ("t",)}
+PROBE_SETS = {"loop": ("loop", "boostn", "boostp"), "loop2": ("loop2",)}
+BOOSTER_KEYS = [(network, mode) for network in ("tn", "hn", "tp", "hp") for mode in ("dm", "cm")]
 LOOP_FIGURES = {
     "loop": {"pm_cp20_deg": [("c", "dm")],
              "pm_bare_deg": [("t", "dm"), ("h", "dm")],
-             "cm_pm_deg": [("t", "cm"), ("h", "cm"), ("c", "cm")]},
+             "cm_pm_deg": [("t", "cm"), ("h", "cm"), ("c", "cm")],
+             "booster_pm_deg": BOOSTER_KEYS},
     "loop2": {"pm_deg": [("t", "dm")], "cm_pm_deg": [("t", "cm")]},
 }
 RAMP_END = 10e-6
+RESET_END = 4e-6
+DECISION_MARGIN = 5e-3      # OUT2 closer to zero than this is not judged
 
 
 def run_file(name):
@@ -37,6 +43,14 @@ def run_file(name):
 
 def report(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def common_mode_error_mv(data, names, first, last):
+    """Largest distance of any common mode at the window's first state from its value at the
+    record's last state, in mV."""
+    start = first * PERIOD + STATE_PHASE
+    end = last * PERIOD + STATE_PHASE
+    return 1e3 * max(measure.drift(data["time"], data[name], start, end) for name in names)
 
 
 def states(data, name, first=FIRST_STATE, count=STATES, step=1):
@@ -57,21 +71,33 @@ def bitstream(figure):
                              BIT_PHASE, vdd / 2)
     report("bit_mean", np.mean(bits))
     report(figure, measure.mean_error_pct(bits, level))
+    decisions = run_file("decisions.txt")
+    wrong, judged = measure.wrong_decisions(decisions["time"], decisions["out2"], decisions["ckc"],
+                                            decisions["v(bit)"], vdd / 2, DECISION_MARGIN,
+                                            BIT_PHASE, RESET_END)
+    report("decisions_judged", judged)
+    report("wrong_decisions", wrong)
 
 
 def offset():
     # D toggles every cycle, so states two cycles apart share the same reference charge
     data = run_file("states.txt")
-    samples = states(data, "s1", count=OFFSET_STATES, step=2)
+    last = FIRST_STATE + 2 * (OFFSET_STATES - 1)
+    report("cm_error_mv", common_mode_error_mv(data, ("cm1", "cm2"), FIRST_STATE, last))
+    samples = states(data, "s1", first=FIRST_STATE, count=OFFSET_STATES, step=2)
     report("offset_uv", 1e6 * measure.integrator_offset(samples, 2 * CHARGE_GAIN))
 
 
 def charge_gain():
     data = run_file("states.txt")
+    modes = [f"{stage}_{load}_{sign}" for stage in ("cm1", "cm2") for load in ("bare", "load")
+             for sign in ("pos", "neg")]
+    last = FIRST_STATE + STATES - 1
+    report("cm_error_mv", common_mode_error_mv(data, modes, FIRST_STATE, last))
     gains = {}
     for load in ("bare", "load"):
-        rising = np.polyfit(np.arange(STATES), states(data, f"s_{load}_pos"), 1)[0]
-        falling = np.polyfit(np.arange(STATES), states(data, f"s_{load}_neg"), 1)[0]
+        rising = np.polyfit(np.arange(STATES), states(data, f"s_{load}_pos", FIRST_STATE), 1)[0]
+        falling = np.polyfit(np.arange(STATES), states(data, f"s_{load}_neg", FIRST_STATE), 1)[0]
         gains[load] = -(rising - falling) / (2 * GAIN_INPUT)
         report(f"gain_{load}", gains[load])
     report("change_pct", 100 * abs(gains["load"] - gains["bare"]) / abs(gains["bare"]))
@@ -88,7 +114,10 @@ def segment_offsets(data, count):
 
 
 def calshift():
-    stepped = segment_offsets(run_file("states.txt"), 3)
+    data = run_file("states.txt")
+    last = FIRST_STATE + 3 * SEGMENT_CYCLES - 3
+    report("cm_error_mv", common_mode_error_mv(data, ("cm1", "cm2"), FIRST_STATE, last))
+    stepped = segment_offsets(data, 3)
     still = segment_offsets(run_file("reference.txt"), 3)
     shifts = [after - before for after, before in zip(stepped, still)]
     report("offset_mid_uv", stepped[0])
@@ -96,7 +125,10 @@ def calshift():
 
 
 def trim():
-    offsets = dict(zip(TRIM_CODES, segment_offsets(run_file("states.txt"), len(TRIM_CODES))))
+    data = run_file("states.txt")
+    last = FIRST_STATE + len(TRIM_CODES) * SEGMENT_CYCLES - 3
+    report("cm_error_mv", common_mode_error_mv(data, ("cm1", "cm2"), FIRST_STATE, last))
+    offsets = dict(zip(TRIM_CODES, segment_offsets(data, len(TRIM_CODES))))
     for code in TRIM_CODES:
         report(f"offset_code{code}_uv", offsets[code])
         report(f"charge_code{code}_fc", 1e15 * C1 * 1e-6 * offsets[code])
@@ -108,23 +140,30 @@ def half(data, kind, node, sign):
     return (data[f"{kind}({node}_p)"] + sign * data[f"{kind}({node}_n)"]) / 2
 
 
-def loop(name):
+def probe_margins(probe_set):
+    """Phase margins of every network of one probe set, differential and common mode."""
     margins = {}
     for mode, sign in (("dm", -1), ("cm", 1)):
-        voltage = run_file(f"{name}_{mode}_v.txt")
-        current = run_file(f"{name}_{mode}_i.txt")
+        voltage = run_file(f"{probe_set}_{mode}_v.txt")
+        current = run_file(f"{probe_set}_{mode}_i.txt")
         freq = voltage["frequency"]
-        for network in LOOP_NETWORKS[name]:
+        for network in LOOP_NETWORKS[probe_set]:
             tv = -half(voltage, "v", f"o{network}", sign) / half(voltage, "v", f"f{network}", sign)
             through = -half(current, "i", f"vp{network}", sign)
             gain = measure.loop_gain_tian(tv, (1 - through) / through)
             margins[network, mode] = measure.phase_margin(freq, gain)[1]
             report(f"pm_{mode}_{network}_deg", margins[network, mode])
-        if mode == "dm":
-            network = LOOP_NETWORKS[name][0]
-            amplifier = (-half(voltage, "v", f"o{network}", sign)
-                         / half(voltage, "v", f"x{network}", sign))
-            report("dc_gain_db", measure.dc_gain_db(amplifier, freq))
+    return margins
+
+
+def loop(name):
+    margins = {}
+    for probe_set in PROBE_SETS[name]:
+        margins.update(probe_margins(probe_set))
+    voltage = run_file(f"{name}_dm_v.txt")
+    network = LOOP_NETWORKS[name][0]
+    amplifier = -half(voltage, "v", f"o{network}", -1) / half(voltage, "v", f"x{network}", -1)
+    report("dc_gain_db", measure.dc_gain_db(amplifier, voltage["frequency"]))
     for figure, keys in LOOP_FIGURES[name].items():
         report(figure, min(margins[key] for key in keys))
 

@@ -112,6 +112,92 @@ def test_bitstream_nan():
         measure.bitstream(time, voltage, PERIOD, 1, 5, 400e-9, 0.9)
 
 
+# WRONG DECISIONS
+
+def decision_wave(levels, answers, period=1e-6, step=1e-9):
+    """Comparator input held at levels[k] over cycle k, clock rising at k * period + 10 ns,
+    and a bit that settles to answers[k] 5 ns after that edge."""
+    time = np.arange(0, len(levels) * period, step)
+    cycle = np.minimum((time // period).astype(int), len(levels) - 1)
+    phase = time - cycle * period
+    difference = np.asarray(levels, dtype=float)[cycle]
+    clock = np.where((phase > 10e-9) & (phase < 510e-9), 1.8, 0.0)
+    previous = np.concatenate(([answers[0]], answers[:-1]))
+    bit = np.where(phase > 15e-9, np.asarray(answers)[cycle], previous[cycle]) * 1.8
+    return time, difference, clock, bit
+
+
+def test_wrong_decisions_counts_disagreements():
+    levels = [0.02, -0.03, 0.01, -0.002, 0.04, -0.05]
+    answers = [1, 1, 1, 0, 0, 0]
+    time, difference, clock, bit = decision_wave(levels, answers)
+    wrong, judged = measure.wrong_decisions(time, difference, clock, bit, 0.9, 5e-3, 250e-9, 0)
+    assert (wrong, judged) == (2, 5)
+
+
+def test_wrong_decisions_sign():
+    levels = [0.02, -0.03, 0.01, -0.04]
+    right = [1, 0, 1, 0]
+    time, difference, clock, bit = decision_wave(levels, right)
+    assert measure.wrong_decisions(time, difference, clock, bit, 0.9, 5e-3, 250e-9, 0) == (0, 4)
+    time, difference, clock, bit = decision_wave(levels, [1 - value for value in right])
+    assert measure.wrong_decisions(time, difference, clock, bit, 0.9, 5e-3, 250e-9, 0) == (4, 4)
+
+
+def test_wrong_decisions_reads_after_the_edge():
+    # read 2 ns after the edge, before the bit settles, the previous answers come back
+    levels = [0.02, -0.03, 0.01, -0.04]
+    time, difference, clock, bit = decision_wave(levels, [1, 0, 1, 0])
+    wrong, _ = measure.wrong_decisions(time, difference, clock, bit, 0.9, 5e-3, 2e-9, 0.5e-6)
+    assert wrong == 3
+
+
+def test_wrong_decisions_start():
+    levels = [0.02, -0.03, 0.01, -0.04]
+    time, difference, clock, bit = decision_wave(levels, [0, 0, 1, 0])
+    assert measure.wrong_decisions(time, difference, clock, bit, 0.9, 5e-3, 250e-9, 0) == (1, 4)
+    assert measure.wrong_decisions(time, difference, clock, bit, 0.9, 5e-3, 250e-9, 1e-6) == (0, 3)
+
+
+def test_wrong_decisions_no_edge():
+    time = np.linspace(0, 1e-6, 100)
+    flat = np.zeros(100)
+    with pytest.raises(ValueError, match="no rising clock edge"):
+        measure.wrong_decisions(time, flat + 0.01, flat, flat, 0.9, 5e-3, 250e-9, 0)
+
+
+def test_wrong_decisions_garbled():
+    time, difference, clock, bit = decision_wave([0.02, -0.03], [1, 0])
+    with pytest.raises(ValueError):
+        measure.wrong_decisions(time, difference, clock[:-1], bit, 0.9, 5e-3, 250e-9, 0)
+    difference[3] = np.nan
+    with pytest.raises(ValueError):
+        measure.wrong_decisions(time, difference, clock, bit, 0.9, 5e-3, 250e-9, 0)
+
+
+# DRIFT
+
+def test_drift_either_way():
+    time = np.linspace(0, 10, 11)
+    assert measure.drift(time, 0.9 + 0.001 * time, 2, 8) == pytest.approx(0.006)
+    assert measure.drift(time, 0.9 - 0.001 * time, 2, 8) == pytest.approx(0.006)
+
+
+@pytest.mark.parametrize("start, end", [(-1, 5), (5, 11), (6, 5)])
+def test_drift_outside_record(start, end):
+    time = np.linspace(0, 10, 11)
+    with pytest.raises(ValueError):
+        measure.drift(time, time, start, end)
+
+
+def test_drift_nan():
+    time = np.linspace(0, 10, 11)
+    signal = time.copy()
+    signal[4] = np.nan
+    with pytest.raises(ValueError):
+        measure.drift(time, signal, 2, 8)
+
+
 # MEAN_ERROR_PCT
 
 def test_mean_error_pct():

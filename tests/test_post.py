@@ -28,10 +28,20 @@ def run_dir(tmp_path, monkeypatch):
     return tmp_path
 
 
-def state_record(slopes, cycles=40):
+def state_record(slopes, cycles=40, drifts=None):
+    """States that step by a slope each cycle, and common modes at 0.9 V that drift by a
+    fixed amount each cycle."""
     time = np.linspace(0, cycles * post.PERIOD, 20 * cycles + 1)
     cycle = np.floor(time / post.PERIOD)
-    return {"time": time, **{name: slope * cycle for name, slope in slopes.items()}}
+    record = {"time": time, **{name: slope * cycle for name, slope in slopes.items()}}
+    for name, drift in (drifts or {}).items():
+        record[name] = 0.9 + drift * cycle
+    return record
+
+
+OFFSET_MODES = {"cm1": 0.0, "cm2": 0.0}
+GAIN_MODES = {f"{stage}_{load}_{sign}": 0.0 for stage in ("cm1", "cm2") for load in ("bare", "load")
+              for sign in ("pos", "neg")}
 
 
 # BITSTREAM
@@ -42,20 +52,53 @@ def bit_record(pattern, cycles=300):
     return {"time": time, "v(bit)": 1.8 * bits}
 
 
+def decision_record(pattern, flipped=(), cycles=300):
+    """OUT2 agrees with the bit of each cycle except in the flipped cycles; the comparator
+    clock rises 55 ns into every cycle."""
+    record = bit_record(pattern, cycles)
+    time = record["time"]
+    cycle = (time // post.PERIOD).astype(int)
+    sign = np.where(record["v(bit)"] > 0.9, 1.0, -1.0)
+    sign[np.isin(cycle, flipped)] *= -1
+    phase = time - cycle * post.PERIOD
+    clock = np.where((phase > 55e-9) & (phase < 505e-9), 1.8, 0.0)
+    return {"time": time, "out2": 0.02 * sign, "ckc": clock, "v(bit)": record["v(bit)"]}
+
+
 def test_bitstream_three_quarters_ones(run_dir, capsys):
     write(run_dir, "bit.txt", bit_record(lambda n: n % 4 != 0))
     write(run_dir, "level.txt", {"input_level": np.array([0.5, 0.5])})
+    write(run_dir, "decisions.txt", decision_record(lambda n: n % 4 != 0))
     post.bitstream("mean_error_pct")
     values = figures(capsys)
     assert values["bit_mean"] == pytest.approx(0.5)
     assert values["mean_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert values["wrong_decisions"] == 0
+    assert values["decisions_judged"] == 296
+
+
+def test_bitstream_counts_wrong_decisions(run_dir, capsys):
+    write(run_dir, "bit.txt", bit_record(lambda n: n % 4 != 0))
+    write(run_dir, "level.txt", {"input_level": np.array([0.5, 0.5])})
+    write(run_dir, "decisions.txt", decision_record(lambda n: n % 4 != 0, flipped=(3, 40, 41, 42)))
+    post.bitstream("mean_error_pct")
+    # cycle 3 fires before the reset ends and is not judged
+    assert figures(capsys)["wrong_decisions"] == 3
 
 
 def test_bitstream_error_against_negative_input(run_dir, capsys):
     write(run_dir, "bit.txt", bit_record(lambda n: n % 4 == 0))
     write(run_dir, "level.txt", {"input_level": np.array([0.5, 0.5])})
+    write(run_dir, "decisions.txt", decision_record(lambda n: n % 4 == 0))
     post.bitstream("error_pct")
     assert figures(capsys)["error_pct"] == pytest.approx(100.0)
+
+
+def test_bitstream_missing_decisions_fails(run_dir):
+    write(run_dir, "bit.txt", bit_record(lambda n: 1))
+    write(run_dir, "level.txt", {"input_level": np.array([0.5, 0.5])})
+    with pytest.raises(ValueError, match="no such file"):
+        post.bitstream("error_pct")
 
 
 def test_bitstream_missing_level_fails(run_dir):
@@ -68,19 +111,35 @@ def test_bitstream_missing_level_fails(run_dir):
 
 def test_offset_from_slope_over_two_cycles(run_dir, capsys):
     # 1 mV of offset moves the state by -0.2 mV a cycle
-    write(run_dir, "states.txt", state_record({"s1": -0.2e-3}))
+    write(run_dir, "states.txt", state_record({"s1": -0.2e-3}, drifts=OFFSET_MODES))
     post.offset()
-    assert figures(capsys)["offset_uv"] == pytest.approx(1000.0, rel=1e-6)
+    values = figures(capsys)
+    assert values["offset_uv"] == pytest.approx(1000.0, rel=1e-6)
+    assert values["cm_error_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("drifts", [{"cm1": 1e-3, "cm2": -0.5e-3}, {"cm1": 0.5e-3, "cm2": -1e-3}])
+def test_offset_common_mode_error_takes_the_larger(run_dir, capsys, drifts):
+    # the window runs from cycle 12 to cycle 26, so 1 mV a cycle leaves 14 mV at its start
+    write(run_dir, "states.txt", state_record({"s1": 0.0}, drifts=drifts))
+    post.offset()
+    assert figures(capsys)["cm_error_mv"] == pytest.approx(14.0, rel=1e-6)
+
+
+def test_offset_missing_common_mode_fails(run_dir):
+    write(run_dir, "states.txt", state_record({"s1": 0.0}, drifts={"cm1": 0.0}))
+    with pytest.raises(KeyError):
+        post.offset()
 
 
 def test_offset_sign_follows_slope(run_dir, capsys):
-    write(run_dir, "states.txt", state_record({"s1": 0.1e-3}))
+    write(run_dir, "states.txt", state_record({"s1": 0.1e-3}, drifts=OFFSET_MODES))
     post.offset()
     assert figures(capsys)["offset_uv"] == pytest.approx(-500.0, rel=1e-6)
 
 
 def test_offset_short_record_fails(run_dir):
-    write(run_dir, "states.txt", state_record({"s1": 0.1e-3}, cycles=18))
+    write(run_dir, "states.txt", state_record({"s1": 0.1e-3}, cycles=24, drifts=OFFSET_MODES))
     with pytest.raises(ValueError):
         post.offset()
 
@@ -88,7 +147,7 @@ def test_offset_short_record_fails(run_dir):
 def test_charge_gain_change(run_dir, capsys):
     slopes = {"s_bare_pos": -0.02, "s_bare_neg": 0.02,
               "s_load_pos": -0.0199, "s_load_neg": 0.0199}
-    write(run_dir, "states.txt", state_record(slopes))
+    write(run_dir, "states.txt", state_record(slopes, drifts=GAIN_MODES))
     post.charge_gain()
     values = figures(capsys)
     assert values["gain_bare"] == pytest.approx(0.2)
@@ -99,9 +158,18 @@ def test_charge_gain_change(run_dir, capsys):
 def test_charge_gain_change_either_way(run_dir, capsys):
     slopes = {"s_bare_pos": -0.0199, "s_bare_neg": 0.0199,
               "s_load_pos": -0.02, "s_load_neg": 0.02}
-    write(run_dir, "states.txt", state_record(slopes))
+    write(run_dir, "states.txt", state_record(slopes, drifts=GAIN_MODES))
     post.charge_gain()
     assert figures(capsys)["change_pct"] == pytest.approx(100 * 0.0001 / 0.0199)
+
+
+def test_charge_gain_common_mode_error(run_dir, capsys):
+    # the window runs from cycle 12 to cycle 27; a second integrator drifting 2 mV a cycle
+    # leaves 30 mV at its start
+    slopes = {"s_bare_pos": -0.02, "s_bare_neg": 0.02, "s_load_pos": -0.02, "s_load_neg": 0.02}
+    write(run_dir, "states.txt", state_record(slopes, drifts={**GAIN_MODES, "cm2_load_neg": 2e-3}))
+    post.charge_gain()
+    assert figures(capsys)["cm_error_mv"] == pytest.approx(30.0, rel=1e-6)
 
 
 def test_charge_gain_missing_vector_fails(run_dir):
@@ -110,14 +178,15 @@ def test_charge_gain_missing_vector_fails(run_dir):
         post.charge_gain()
 
 
-def segment_record(slopes, cycles=50):
-    # one state record holding each slope for ten cycles from cycle 4
+def segment_record(slopes, cycles=60):
+    # one state record holding each slope for ten cycles from cycle 10
     time = np.linspace(0, cycles * post.PERIOD, 20 * cycles + 1)
     cycle = np.floor(time / post.PERIOD)
     slope = np.zeros_like(time)
     for segment, value in enumerate(slopes):
-        slope[(cycle >= 4 + 10 * segment) & (cycle < 14 + 10 * segment)] = value
-    return {"time": time, "s1": np.cumsum(slope * np.gradient(cycle))}
+        slope[(cycle >= 10 + 10 * segment) & (cycle < 20 + 10 * segment)] = value
+    common = np.full_like(time, 0.9)
+    return {"time": time, "s1": np.cumsum(slope * np.gradient(cycle)), "cm1": common, "cm2": common}
 
 
 def test_calshift_takes_the_larger_shift(run_dir, capsys):
@@ -160,6 +229,17 @@ def test_trim_step_and_charge(run_dir, capsys):
     assert values["offset_code0_uv"] == pytest.approx(-3200.0, rel=1e-3)
     assert values["offset_code32_uv"] == pytest.approx(0.0, abs=1e-3)
     assert values["charge_code63_fc"] == pytest.approx(0.2e-12 * 3100e-6 * 1e15, rel=1e-3)
+    assert values["cm_error_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trim_common_mode_error(run_dir, capsys):
+    # the first window starts at cycle 12 and the last state is cycle 49
+    record = segment_record([0.0] * len(post.TRIM_CODES))
+    record["cm2"] = 0.9 + 0.02 * np.exp(-record["time"] / 2e-6)
+    write(run_dir, "states.txt", record)
+    post.trim()
+    expected = 20 * (np.exp(-12.45 / 2) - np.exp(-49.45 / 2))
+    assert figures(capsys)["cm_error_mv"] == pytest.approx(expected, rel=1e-3)
 
 
 # START-UP
@@ -243,12 +323,22 @@ def margin(gain, first, second, source=2e3, load=5e3):
     return post.measure.phase_margin(freq, loop)[1]
 
 
+def write_boosters(folder, worst=None):
+    """Booster probe runs with 60 degrees or more everywhere except the worst (network, mode)."""
+    for probe_set, networks in (("boostn", ("tn", "hn")), ("boostp", ("tp", "hp"))):
+        amplifiers = {(n, m): two_pole(1e3, 1e5, 1e9) for n in networks for m in ("dm", "cm")}
+        if worst and worst[0] in networks:
+            amplifiers[worst] = two_pole(1e3, 1e5, 1e8)
+        write_loop(folder, probe_set, networks, amplifiers)
+
+
 def test_loop_margins_pick_the_worst_network(run_dir, capsys):
     amplifiers = {("t", "dm"): two_pole(1e4, 1e3, 3e7), ("h", "dm"): two_pole(1e4, 1e3, 1e7),
                   ("c", "dm"): two_pole(1e3, 1e3, 3e7),
                   ("t", "cm"): two_pole(300, 1e4, 2e7), ("h", "cm"): two_pole(300, 1e4, 5e7),
                   ("c", "cm"): two_pole(300, 1e4, 5e7)}
     write_loop(run_dir, "loop", ("t", "h", "c"), amplifiers)
+    write_boosters(run_dir)
     post.loop("loop")
     values = figures(capsys)
     assert values["pm_bare_deg"] == pytest.approx(margin(1e4, 1e3, 1e7), abs=0.5)
@@ -264,10 +354,33 @@ def test_loop_worst_network_in_the_other_order(run_dir, capsys):
                   ("t", "cm"): two_pole(300, 1e4, 5e7), ("h", "cm"): two_pole(300, 1e4, 2e7),
                   ("c", "cm"): two_pole(300, 1e4, 5e7)}
     write_loop(run_dir, "loop", ("t", "h", "c"), amplifiers)
+    write_boosters(run_dir)
     post.loop("loop")
     values = figures(capsys)
     assert values["pm_bare_deg"] == pytest.approx(margin(1e4, 1e3, 1e7), abs=0.5)
     assert values["cm_pm_deg"] == pytest.approx(margin(300, 1e4, 2e7), abs=0.5)
+
+
+MAIN_LOOPS = {(n, m): two_pole(1e4, 1e3, 3e7) for n in ("t", "h", "c") for m in ("dm", "cm")}
+
+
+@pytest.mark.parametrize("worst", [("hn", "cm"), ("tp", "dm")])
+def test_loop_booster_margin_picks_the_worst(run_dir, capsys, worst):
+    write_loop(run_dir, "loop", ("t", "h", "c"), MAIN_LOOPS)
+    write_boosters(run_dir, worst)
+    post.loop("loop")
+    values = figures(capsys)
+    assert values["booster_pm_deg"] == pytest.approx(margin(1e3, 1e5, 1e8), abs=0.5)
+    assert values["booster_pm_deg"] == pytest.approx(values[f"pm_{worst[1]}_{worst[0]}_deg"])
+    assert values["pm_dm_tn_deg"] > values["booster_pm_deg"] + 20 or worst == ("tn", "dm")
+
+
+def test_loop_missing_booster_run_fails(run_dir):
+    write_loop(run_dir, "loop", ("t", "h", "c"), MAIN_LOOPS)
+    write_boosters(run_dir)
+    (run_dir / "boostp_dm_v.txt").unlink()
+    with pytest.raises(ValueError):
+        post.loop("loop")
 
 
 def test_loop_missing_run_fails(run_dir):
