@@ -65,15 +65,17 @@ Xnext_ln vdd 0 oln_p oln_n x2next_ln_p x2next_ln_n o2ln_p o2ln_n o2ln_p o2ln_n c
 
 * RUN
 * States are read late in P1 of cycles 12 to 27, once every output common mode has settled
-* after the reset.
+* after the reset. The virtual-ground error e is read 20 ns before each phase ends.
 .control
 set num_threads=1
-save v(obp_p) v(obp_n) v(obn_p) v(obn_n) v(olp_p) v(olp_n) v(oln_p) v(oln_n) v(o2bp_p) v(o2bp_n) v(o2bn_p) v(o2bn_n) v(o2lp_p) v(o2lp_n) v(o2ln_p) v(o2ln_n)
+save v(obp_p) v(obp_n) v(obn_p) v(obn_n) v(olp_p) v(olp_n) v(oln_p) v(oln_n) v(o2bp_p) v(o2bp_n) v(o2bn_p) v(o2bn_n) v(o2lp_p) v(o2lp_n) v(o2ln_p) v(o2ln_n) v(xbp_p) v(xbp_n) v(xlp_p) v(xlp_n)
 tran 10n 28u 0 20n
 let s_bare_pos = v(obp_p) - v(obp_n)
 let s_bare_neg = v(obn_p) - v(obn_n)
 let s_load_pos = v(olp_p) - v(olp_n)
 let s_load_neg = v(oln_p) - v(oln_n)
+let e_bare = v(xbp_p) - v(xbp_n)
+let e_load = v(xlp_p) - v(xlp_n)
 let cm1_bare_pos = (v(obp_p) + v(obp_n))/2
 let cm1_bare_neg = (v(obn_p) + v(obn_n))/2
 let cm1_load_pos = (v(olp_p) + v(olp_n))/2
@@ -84,6 +86,6 @@ let cm2_load_pos = (v(o2lp_p) + v(o2lp_n))/2
 let cm2_load_neg = (v(o2ln_p) + v(o2ln_n))/2
 set wr_singlescale
 set wr_vecnames
-wrdata states.txt s_bare_pos s_bare_neg s_load_pos s_load_neg cm1_bare_pos cm1_bare_neg cm1_load_pos cm1_load_neg cm2_bare_pos cm2_bare_neg cm2_load_pos cm2_load_neg
+wrdata states.txt s_bare_pos s_bare_neg s_load_pos s_load_neg cm1_bare_pos cm1_bare_neg cm1_load_pos cm1_load_neg cm2_bare_pos cm2_bare_neg cm2_load_pos cm2_load_neg e_bare e_load
 .endc
 .end

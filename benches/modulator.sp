@@ -45,6 +45,9 @@ Cbit bit 0 50f
 * KLU cuts the run time by a fifth here. The other decks keep the default solver, because KLU
 * mis-solved the trim DAC's tree of off switches in a DC sweep.
 .option klu
+* bypass skips devices whose terminals have not moved, most of them in the static trim DAC and
+* bias. The wrong_decisions figure checks every decision against OUT2 in these runs.
+.option bypass=1
 .control
 set num_threads=1
 save v(bit) v(vdd) i(vsupply) v(xdut.out2p) v(xdut.out2n) v(xdut.ckc)

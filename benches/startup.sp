@@ -25,6 +25,9 @@ Cbit bit 0 50f
 * KLU cuts the run time by a fifth here. The other decks keep the default solver, because KLU
 * mis-solved the trim DAC's tree of off switches in a DC sweep.
 .option klu
+* bypass skips devices whose terminals have not moved, most of them in the static trim DAC and
+* bias.
+.option bypass=1
 .control
 set num_threads=1
 save v(bit) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)

@@ -1,7 +1,8 @@
+* Written by circuits/make_trim_dac.py. Edit the script and run it again, not this file.
 .subckt trim_dac VDD VSS VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VTRIM
 
 * COMPLEMENT INVERTERS
-* 0.42/0.15 and 0.84/0.15, static complements for the tree gates
+* 0.42/0.15 and 0.84/0.15, static complements for the predecoder and the tree gates
 XINVN0 TRIMB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVP0 TRIMB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XINVN1 TRIMB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -15,12 +16,30 @@ XINVP4 TRIMB4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XINVN5 TRIMB5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVP5 TRIMB5 TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* PREDECODER
+* Four NAND2 gates pull one of SELECTB0 to SELECTB3 low, the one named by TRIM1 and TRIM0.
+XNANDNA0 SELECTB0 TRIMB0 STACK0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNANDNB0 STACK0 TRIMB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNANDPA0 SELECTB0 TRIMB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNANDPB0 SELECTB0 TRIMB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNANDNA1 SELECTB1 TRIM0 STACK1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNANDNB1 STACK1 TRIMB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNANDPA1 SELECTB1 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNANDPB1 SELECTB1 TRIMB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNANDNA2 SELECTB2 TRIMB0 STACK2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNANDNB2 STACK2 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNANDPA2 SELECTB2 TRIMB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNANDPB2 SELECTB2 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNANDNA3 SELECTB3 TRIM0 STACK3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNANDNB3 STACK3 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNANDPA3 SELECTB3 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNANDPB3 SELECTB3 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * BOTTOM END RESISTOR
-* 4 x 1.41/153.5 in series, 386 mV (193 segments) at 2.7 uA, same width as the segments
-XRBOTTOM1 VREFN BOTTOM1 VSS sky130_fd_pr__res_high_po w=1.41 l=153.5
-XRBOTTOM2 BOTTOM1 BOTTOM2 VSS sky130_fd_pr__res_high_po w=1.41 l=153.5
-XRBOTTOM3 BOTTOM2 BOTTOM3 VSS sky130_fd_pr__res_high_po w=1.41 l=153.5
-XRBOTTOM4 BOTTOM3 TAP0 VSS sky130_fd_pr__res_high_po w=1.41 l=153.5
+* 2 x 1.41/308.2 in series, 386 mV (193 segments) at 2.7 uA, same width as the segments.
+* Each piece is two 153.5 um lengths plus the head resistance that one fewer piece saves.
+XRBOTTOM1 VREFN BOTTOM1 VSS sky130_fd_pr__res_high_po w=1.41 l=308.2
+XRBOTTOM2 BOTTOM1 TAP0 VSS sky130_fd_pr__res_high_po w=1.41 l=308.2
 
 * STRING
 * 1.41/2, 740 ohm gives 2 mV at 2.7 uA; head and body mismatch 1.8 % sigma a segment
@@ -90,275 +109,117 @@ XRSEGMENT62 TAP62 TAP63 VSS sky130_fd_pr__res_high_po w=1.41 l=2
 XRSEGMENT63 TAP63 TAP64 VSS sky130_fd_pr__res_high_po w=1.41 l=2
 
 * TOP END RESISTOR
-XRTOP1 TAP64 TOP1 VSS sky130_fd_pr__res_high_po w=1.41 l=153.5
-XRTOP2 TOP1 TOP2 VSS sky130_fd_pr__res_high_po w=1.41 l=153.5
-XRTOP3 TOP2 TOP3 VSS sky130_fd_pr__res_high_po w=1.41 l=153.5
-XRTOP4 TOP3 VREFP VSS sky130_fd_pr__res_high_po w=1.41 l=153.5
+XRTOP1 TAP64 TOP1 VSS sky130_fd_pr__res_high_po w=1.41 l=308.2
+XRTOP2 TOP1 VREFP VSS sky130_fd_pr__res_high_po w=1.41 l=308.2
 
 * DECODER TREE
-* minimum LVT gates, 70 kohm each near 0.9 V at ss_cold, six in series stay near 0.5 Mohm
-* bit 0
-XN0_0 TAP0 TRIMB0 LEVEL1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_0 TAP0 TRIM0 LEVEL1_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_1 TAP1 TRIM0 LEVEL1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_1 TAP1 TRIMB0 LEVEL1_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_2 TAP2 TRIMB0 LEVEL1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_2 TAP2 TRIM0 LEVEL1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_3 TAP3 TRIM0 LEVEL1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_3 TAP3 TRIMB0 LEVEL1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_4 TAP4 TRIMB0 LEVEL1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_4 TAP4 TRIM0 LEVEL1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_5 TAP5 TRIM0 LEVEL1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_5 TAP5 TRIMB0 LEVEL1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_6 TAP6 TRIMB0 LEVEL1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_6 TAP6 TRIM0 LEVEL1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_7 TAP7 TRIM0 LEVEL1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_7 TAP7 TRIMB0 LEVEL1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_8 TAP8 TRIMB0 LEVEL1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_8 TAP8 TRIM0 LEVEL1_4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_9 TAP9 TRIM0 LEVEL1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_9 TAP9 TRIMB0 LEVEL1_4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_10 TAP10 TRIMB0 LEVEL1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_10 TAP10 TRIM0 LEVEL1_5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_11 TAP11 TRIM0 LEVEL1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_11 TAP11 TRIMB0 LEVEL1_5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_12 TAP12 TRIMB0 LEVEL1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_12 TAP12 TRIM0 LEVEL1_6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_13 TAP13 TRIM0 LEVEL1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_13 TAP13 TRIMB0 LEVEL1_6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_14 TAP14 TRIMB0 LEVEL1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_14 TAP14 TRIM0 LEVEL1_7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_15 TAP15 TRIM0 LEVEL1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_15 TAP15 TRIMB0 LEVEL1_7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_16 TAP16 TRIMB0 LEVEL1_8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_16 TAP16 TRIM0 LEVEL1_8 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_17 TAP17 TRIM0 LEVEL1_8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_17 TAP17 TRIMB0 LEVEL1_8 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_18 TAP18 TRIMB0 LEVEL1_9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_18 TAP18 TRIM0 LEVEL1_9 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_19 TAP19 TRIM0 LEVEL1_9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_19 TAP19 TRIMB0 LEVEL1_9 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_20 TAP20 TRIMB0 LEVEL1_10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_20 TAP20 TRIM0 LEVEL1_10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_21 TAP21 TRIM0 LEVEL1_10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_21 TAP21 TRIMB0 LEVEL1_10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_22 TAP22 TRIMB0 LEVEL1_11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_22 TAP22 TRIM0 LEVEL1_11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_23 TAP23 TRIM0 LEVEL1_11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_23 TAP23 TRIMB0 LEVEL1_11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_24 TAP24 TRIMB0 LEVEL1_12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_24 TAP24 TRIM0 LEVEL1_12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_25 TAP25 TRIM0 LEVEL1_12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_25 TAP25 TRIMB0 LEVEL1_12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_26 TAP26 TRIMB0 LEVEL1_13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_26 TAP26 TRIM0 LEVEL1_13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_27 TAP27 TRIM0 LEVEL1_13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_27 TAP27 TRIMB0 LEVEL1_13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_28 TAP28 TRIMB0 LEVEL1_14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_28 TAP28 TRIM0 LEVEL1_14 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_29 TAP29 TRIM0 LEVEL1_14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_29 TAP29 TRIMB0 LEVEL1_14 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_30 TAP30 TRIMB0 LEVEL1_15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_30 TAP30 TRIM0 LEVEL1_15 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_31 TAP31 TRIM0 LEVEL1_15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_31 TAP31 TRIMB0 LEVEL1_15 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_32 TAP32 TRIMB0 LEVEL1_16 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_32 TAP32 TRIM0 LEVEL1_16 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_33 TAP33 TRIM0 LEVEL1_16 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_33 TAP33 TRIMB0 LEVEL1_16 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_34 TAP34 TRIMB0 LEVEL1_17 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_34 TAP34 TRIM0 LEVEL1_17 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_35 TAP35 TRIM0 LEVEL1_17 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_35 TAP35 TRIMB0 LEVEL1_17 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_36 TAP36 TRIMB0 LEVEL1_18 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_36 TAP36 TRIM0 LEVEL1_18 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_37 TAP37 TRIM0 LEVEL1_18 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_37 TAP37 TRIMB0 LEVEL1_18 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_38 TAP38 TRIMB0 LEVEL1_19 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_38 TAP38 TRIM0 LEVEL1_19 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_39 TAP39 TRIM0 LEVEL1_19 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_39 TAP39 TRIMB0 LEVEL1_19 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_40 TAP40 TRIMB0 LEVEL1_20 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_40 TAP40 TRIM0 LEVEL1_20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_41 TAP41 TRIM0 LEVEL1_20 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_41 TAP41 TRIMB0 LEVEL1_20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_42 TAP42 TRIMB0 LEVEL1_21 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_42 TAP42 TRIM0 LEVEL1_21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_43 TAP43 TRIM0 LEVEL1_21 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_43 TAP43 TRIMB0 LEVEL1_21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_44 TAP44 TRIMB0 LEVEL1_22 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_44 TAP44 TRIM0 LEVEL1_22 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_45 TAP45 TRIM0 LEVEL1_22 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_45 TAP45 TRIMB0 LEVEL1_22 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_46 TAP46 TRIMB0 LEVEL1_23 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_46 TAP46 TRIM0 LEVEL1_23 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_47 TAP47 TRIM0 LEVEL1_23 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_47 TAP47 TRIMB0 LEVEL1_23 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_48 TAP48 TRIMB0 LEVEL1_24 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_48 TAP48 TRIM0 LEVEL1_24 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_49 TAP49 TRIM0 LEVEL1_24 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_49 TAP49 TRIMB0 LEVEL1_24 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_50 TAP50 TRIMB0 LEVEL1_25 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_50 TAP50 TRIM0 LEVEL1_25 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_51 TAP51 TRIM0 LEVEL1_25 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_51 TAP51 TRIMB0 LEVEL1_25 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_52 TAP52 TRIMB0 LEVEL1_26 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_52 TAP52 TRIM0 LEVEL1_26 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_53 TAP53 TRIM0 LEVEL1_26 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_53 TAP53 TRIMB0 LEVEL1_26 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_54 TAP54 TRIMB0 LEVEL1_27 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_54 TAP54 TRIM0 LEVEL1_27 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_55 TAP55 TRIM0 LEVEL1_27 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_55 TAP55 TRIMB0 LEVEL1_27 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_56 TAP56 TRIMB0 LEVEL1_28 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_56 TAP56 TRIM0 LEVEL1_28 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_57 TAP57 TRIM0 LEVEL1_28 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_57 TAP57 TRIMB0 LEVEL1_28 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_58 TAP58 TRIMB0 LEVEL1_29 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_58 TAP58 TRIM0 LEVEL1_29 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_59 TAP59 TRIM0 LEVEL1_29 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_59 TAP59 TRIMB0 LEVEL1_29 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_60 TAP60 TRIMB0 LEVEL1_30 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_60 TAP60 TRIM0 LEVEL1_30 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_61 TAP61 TRIM0 LEVEL1_30 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_61 TAP61 TRIMB0 LEVEL1_30 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_62 TAP62 TRIMB0 LEVEL1_31 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_62 TAP62 TRIM0 LEVEL1_31 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN0_63 TAP63 TRIM0 LEVEL1_31 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP0_63 TAP63 TRIMB0 LEVEL1_31 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 1
-XN1_0 LEVEL1_0 TRIMB1 LEVEL2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_0 LEVEL1_0 TRIM1 LEVEL2_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_1 LEVEL1_1 TRIM1 LEVEL2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_1 LEVEL1_1 TRIMB1 LEVEL2_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_2 LEVEL1_2 TRIMB1 LEVEL2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_2 LEVEL1_2 TRIM1 LEVEL2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_3 LEVEL1_3 TRIM1 LEVEL2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_3 LEVEL1_3 TRIMB1 LEVEL2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_4 LEVEL1_4 TRIMB1 LEVEL2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_4 LEVEL1_4 TRIM1 LEVEL2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_5 LEVEL1_5 TRIM1 LEVEL2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_5 LEVEL1_5 TRIMB1 LEVEL2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_6 LEVEL1_6 TRIMB1 LEVEL2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_6 LEVEL1_6 TRIM1 LEVEL2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_7 LEVEL1_7 TRIM1 LEVEL2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_7 LEVEL1_7 TRIMB1 LEVEL2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_8 LEVEL1_8 TRIMB1 LEVEL2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_8 LEVEL1_8 TRIM1 LEVEL2_4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_9 LEVEL1_9 TRIM1 LEVEL2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_9 LEVEL1_9 TRIMB1 LEVEL2_4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_10 LEVEL1_10 TRIMB1 LEVEL2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_10 LEVEL1_10 TRIM1 LEVEL2_5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_11 LEVEL1_11 TRIM1 LEVEL2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_11 LEVEL1_11 TRIMB1 LEVEL2_5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_12 LEVEL1_12 TRIMB1 LEVEL2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_12 LEVEL1_12 TRIM1 LEVEL2_6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_13 LEVEL1_13 TRIM1 LEVEL2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_13 LEVEL1_13 TRIMB1 LEVEL2_6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_14 LEVEL1_14 TRIMB1 LEVEL2_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_14 LEVEL1_14 TRIM1 LEVEL2_7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_15 LEVEL1_15 TRIM1 LEVEL2_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_15 LEVEL1_15 TRIMB1 LEVEL2_7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_16 LEVEL1_16 TRIMB1 LEVEL2_8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_16 LEVEL1_16 TRIM1 LEVEL2_8 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_17 LEVEL1_17 TRIM1 LEVEL2_8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_17 LEVEL1_17 TRIMB1 LEVEL2_8 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_18 LEVEL1_18 TRIMB1 LEVEL2_9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_18 LEVEL1_18 TRIM1 LEVEL2_9 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_19 LEVEL1_19 TRIM1 LEVEL2_9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_19 LEVEL1_19 TRIMB1 LEVEL2_9 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_20 LEVEL1_20 TRIMB1 LEVEL2_10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_20 LEVEL1_20 TRIM1 LEVEL2_10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_21 LEVEL1_21 TRIM1 LEVEL2_10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_21 LEVEL1_21 TRIMB1 LEVEL2_10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_22 LEVEL1_22 TRIMB1 LEVEL2_11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_22 LEVEL1_22 TRIM1 LEVEL2_11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_23 LEVEL1_23 TRIM1 LEVEL2_11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_23 LEVEL1_23 TRIMB1 LEVEL2_11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_24 LEVEL1_24 TRIMB1 LEVEL2_12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_24 LEVEL1_24 TRIM1 LEVEL2_12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_25 LEVEL1_25 TRIM1 LEVEL2_12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_25 LEVEL1_25 TRIMB1 LEVEL2_12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_26 LEVEL1_26 TRIMB1 LEVEL2_13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_26 LEVEL1_26 TRIM1 LEVEL2_13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_27 LEVEL1_27 TRIM1 LEVEL2_13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_27 LEVEL1_27 TRIMB1 LEVEL2_13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_28 LEVEL1_28 TRIMB1 LEVEL2_14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_28 LEVEL1_28 TRIM1 LEVEL2_14 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_29 LEVEL1_29 TRIM1 LEVEL2_14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_29 LEVEL1_29 TRIMB1 LEVEL2_14 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_30 LEVEL1_30 TRIMB1 LEVEL2_15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_30 LEVEL1_30 TRIM1 LEVEL2_15 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1_31 LEVEL1_31 TRIM1 LEVEL2_15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1_31 LEVEL1_31 TRIMB1 LEVEL2_15 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Minimum LVT PMOS, gate at VSS when on. Their common n-well sits on TAP64, the highest level
+* any switch passes, so no junction is forward biased and the body effect stays under 128 mV.
+* At ss_cold each is 66 kohm at 0.836 V (113 kohm with the well at VDD) and the five in series
+* stay near 0.33 Mohm.
+* bits 1 and 0, one-hot
+XTAP0 TAP0 SELECTB0 LEVEL2_0 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP1 TAP1 SELECTB1 LEVEL2_0 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP2 TAP2 SELECTB2 LEVEL2_0 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP3 TAP3 SELECTB3 LEVEL2_0 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP4 TAP4 SELECTB0 LEVEL2_1 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP5 TAP5 SELECTB1 LEVEL2_1 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP6 TAP6 SELECTB2 LEVEL2_1 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP7 TAP7 SELECTB3 LEVEL2_1 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP8 TAP8 SELECTB0 LEVEL2_2 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP9 TAP9 SELECTB1 LEVEL2_2 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP10 TAP10 SELECTB2 LEVEL2_2 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP11 TAP11 SELECTB3 LEVEL2_2 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP12 TAP12 SELECTB0 LEVEL2_3 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP13 TAP13 SELECTB1 LEVEL2_3 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP14 TAP14 SELECTB2 LEVEL2_3 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP15 TAP15 SELECTB3 LEVEL2_3 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP16 TAP16 SELECTB0 LEVEL2_4 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP17 TAP17 SELECTB1 LEVEL2_4 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP18 TAP18 SELECTB2 LEVEL2_4 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP19 TAP19 SELECTB3 LEVEL2_4 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP20 TAP20 SELECTB0 LEVEL2_5 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP21 TAP21 SELECTB1 LEVEL2_5 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP22 TAP22 SELECTB2 LEVEL2_5 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP23 TAP23 SELECTB3 LEVEL2_5 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP24 TAP24 SELECTB0 LEVEL2_6 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP25 TAP25 SELECTB1 LEVEL2_6 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP26 TAP26 SELECTB2 LEVEL2_6 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP27 TAP27 SELECTB3 LEVEL2_6 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP28 TAP28 SELECTB0 LEVEL2_7 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP29 TAP29 SELECTB1 LEVEL2_7 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP30 TAP30 SELECTB2 LEVEL2_7 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP31 TAP31 SELECTB3 LEVEL2_7 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP32 TAP32 SELECTB0 LEVEL2_8 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP33 TAP33 SELECTB1 LEVEL2_8 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP34 TAP34 SELECTB2 LEVEL2_8 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP35 TAP35 SELECTB3 LEVEL2_8 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP36 TAP36 SELECTB0 LEVEL2_9 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP37 TAP37 SELECTB1 LEVEL2_9 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP38 TAP38 SELECTB2 LEVEL2_9 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP39 TAP39 SELECTB3 LEVEL2_9 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP40 TAP40 SELECTB0 LEVEL2_10 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP41 TAP41 SELECTB1 LEVEL2_10 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP42 TAP42 SELECTB2 LEVEL2_10 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP43 TAP43 SELECTB3 LEVEL2_10 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP44 TAP44 SELECTB0 LEVEL2_11 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP45 TAP45 SELECTB1 LEVEL2_11 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP46 TAP46 SELECTB2 LEVEL2_11 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP47 TAP47 SELECTB3 LEVEL2_11 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP48 TAP48 SELECTB0 LEVEL2_12 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP49 TAP49 SELECTB1 LEVEL2_12 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP50 TAP50 SELECTB2 LEVEL2_12 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP51 TAP51 SELECTB3 LEVEL2_12 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP52 TAP52 SELECTB0 LEVEL2_13 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP53 TAP53 SELECTB1 LEVEL2_13 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP54 TAP54 SELECTB2 LEVEL2_13 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP55 TAP55 SELECTB3 LEVEL2_13 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP56 TAP56 SELECTB0 LEVEL2_14 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP57 TAP57 SELECTB1 LEVEL2_14 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP58 TAP58 SELECTB2 LEVEL2_14 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP59 TAP59 SELECTB3 LEVEL2_14 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP60 TAP60 SELECTB0 LEVEL2_15 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP61 TAP61 SELECTB1 LEVEL2_15 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP62 TAP62 SELECTB2 LEVEL2_15 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAP63 TAP63 SELECTB3 LEVEL2_15 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 2
-XN2_0 LEVEL2_0 TRIMB2 LEVEL3_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_0 LEVEL2_0 TRIM2 LEVEL3_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_1 LEVEL2_1 TRIM2 LEVEL3_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_1 LEVEL2_1 TRIMB2 LEVEL3_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_2 LEVEL2_2 TRIMB2 LEVEL3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_2 LEVEL2_2 TRIM2 LEVEL3_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_3 LEVEL2_3 TRIM2 LEVEL3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_3 LEVEL2_3 TRIMB2 LEVEL3_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_4 LEVEL2_4 TRIMB2 LEVEL3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_4 LEVEL2_4 TRIM2 LEVEL3_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_5 LEVEL2_5 TRIM2 LEVEL3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_5 LEVEL2_5 TRIMB2 LEVEL3_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_6 LEVEL2_6 TRIMB2 LEVEL3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_6 LEVEL2_6 TRIM2 LEVEL3_3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_7 LEVEL2_7 TRIM2 LEVEL3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_7 LEVEL2_7 TRIMB2 LEVEL3_3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_8 LEVEL2_8 TRIMB2 LEVEL3_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_8 LEVEL2_8 TRIM2 LEVEL3_4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_9 LEVEL2_9 TRIM2 LEVEL3_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_9 LEVEL2_9 TRIMB2 LEVEL3_4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_10 LEVEL2_10 TRIMB2 LEVEL3_5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_10 LEVEL2_10 TRIM2 LEVEL3_5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_11 LEVEL2_11 TRIM2 LEVEL3_5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_11 LEVEL2_11 TRIMB2 LEVEL3_5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_12 LEVEL2_12 TRIMB2 LEVEL3_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_12 LEVEL2_12 TRIM2 LEVEL3_6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_13 LEVEL2_13 TRIM2 LEVEL3_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_13 LEVEL2_13 TRIMB2 LEVEL3_6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_14 LEVEL2_14 TRIMB2 LEVEL3_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_14 LEVEL2_14 TRIM2 LEVEL3_7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2_15 LEVEL2_15 TRIM2 LEVEL3_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2_15 LEVEL2_15 TRIMB2 LEVEL3_7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_0 LEVEL2_0 TRIM2 LEVEL3_0 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_1 LEVEL2_1 TRIMB2 LEVEL3_0 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_2 LEVEL2_2 TRIM2 LEVEL3_1 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_3 LEVEL2_3 TRIMB2 LEVEL3_1 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_4 LEVEL2_4 TRIM2 LEVEL3_2 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_5 LEVEL2_5 TRIMB2 LEVEL3_2 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_6 LEVEL2_6 TRIM2 LEVEL3_3 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_7 LEVEL2_7 TRIMB2 LEVEL3_3 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_8 LEVEL2_8 TRIM2 LEVEL3_4 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_9 LEVEL2_9 TRIMB2 LEVEL3_4 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_10 LEVEL2_10 TRIM2 LEVEL3_5 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_11 LEVEL2_11 TRIMB2 LEVEL3_5 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_12 LEVEL2_12 TRIM2 LEVEL3_6 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_13 LEVEL2_13 TRIMB2 LEVEL3_6 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_14 LEVEL2_14 TRIM2 LEVEL3_7 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2_15 LEVEL2_15 TRIMB2 LEVEL3_7 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 3
-XN3_0 LEVEL3_0 TRIMB3 LEVEL4_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3_0 LEVEL3_0 TRIM3 LEVEL4_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3_1 LEVEL3_1 TRIM3 LEVEL4_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3_1 LEVEL3_1 TRIMB3 LEVEL4_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3_2 LEVEL3_2 TRIMB3 LEVEL4_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3_2 LEVEL3_2 TRIM3 LEVEL4_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3_3 LEVEL3_3 TRIM3 LEVEL4_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3_3 LEVEL3_3 TRIMB3 LEVEL4_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3_4 LEVEL3_4 TRIMB3 LEVEL4_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3_4 LEVEL3_4 TRIM3 LEVEL4_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3_5 LEVEL3_5 TRIM3 LEVEL4_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3_5 LEVEL3_5 TRIMB3 LEVEL4_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3_6 LEVEL3_6 TRIMB3 LEVEL4_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3_6 LEVEL3_6 TRIM3 LEVEL4_3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3_7 LEVEL3_7 TRIM3 LEVEL4_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3_7 LEVEL3_7 TRIMB3 LEVEL4_3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3_0 LEVEL3_0 TRIM3 LEVEL4_0 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3_1 LEVEL3_1 TRIMB3 LEVEL4_0 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3_2 LEVEL3_2 TRIM3 LEVEL4_1 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3_3 LEVEL3_3 TRIMB3 LEVEL4_1 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3_4 LEVEL3_4 TRIM3 LEVEL4_2 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3_5 LEVEL3_5 TRIMB3 LEVEL4_2 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3_6 LEVEL3_6 TRIM3 LEVEL4_3 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3_7 LEVEL3_7 TRIMB3 LEVEL4_3 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 4
-XN4_0 LEVEL4_0 TRIMB4 LEVEL5_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP4_0 LEVEL4_0 TRIM4 LEVEL5_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN4_1 LEVEL4_1 TRIM4 LEVEL5_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP4_1 LEVEL4_1 TRIMB4 LEVEL5_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN4_2 LEVEL4_2 TRIMB4 LEVEL5_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP4_2 LEVEL4_2 TRIM4 LEVEL5_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN4_3 LEVEL4_3 TRIM4 LEVEL5_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP4_3 LEVEL4_3 TRIMB4 LEVEL5_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS4_0 LEVEL4_0 TRIM4 LEVEL5_0 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS4_1 LEVEL4_1 TRIMB4 LEVEL5_0 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS4_2 LEVEL4_2 TRIM4 LEVEL5_1 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS4_3 LEVEL4_3 TRIMB4 LEVEL5_1 TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 5
-XN5_0 LEVEL5_0 TRIMB5 VTRIM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP5_0 LEVEL5_0 TRIM5 VTRIM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN5_1 LEVEL5_1 TRIM5 VTRIM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP5_1 LEVEL5_1 TRIMB5 VTRIM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS5_0 LEVEL5_0 TRIM5 VTRIM TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS5_1 LEVEL5_1 TRIMB5 VTRIM TAP64 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT DECOUPLING
-* 9.85/9.85 MIM, 200 fF keeps the CT switch edges from shifting the charge per cycle
-* (55 aC at ff_hot without it); tau below 150 ns through the tree at ss_cold
-* bottom plate on VSS, so no bottom-plate parasitic is added
+* 9.85/9.85 MIM, 200 fF keeps the CT switch edges from shifting the charge per cycle, which
+* moved by 55 aC at ff_hot without it. Its time constant through the tree stays under 150 ns
+* at ss_cold. The bottom plate is on VSS, so it needs no bottom-plate parasitic.
 XCDECOUPLE VTRIM VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 .ends trim_dac

@@ -139,5 +139,115 @@ A later reading of the plan added the case below.
      - moderate
      - Every booster loop gets its own probe, differential and common mode, in the P1
        and P2 networks at every corner, held to 45 degrees.
-     - Not covered yet. The booster nodes are inside each OTA, so the loop bench cannot open
-       those loops from the ports; the case stands in signoff/pending.
+     - loop bench (booster_margin_first) at every corner. The first OTA's booster outputs and
+       cascode gates are separate ports of cds_integrator, joined one level up, and the bench
+       opens each loop between them. The second OTA no longer has boosters. Built.
+
+Review of the first landing
+---------------------------
+
+A clean clone of the first landing was run with .ci/run, and its netlists, benches and a
+30-cycle modulator waveform were read. These cases came out of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The clean-clone CI took 94 minutes on 8 cores, 26 short of the hard limit, before any
+       layout, model or flow. Twelve whole-modulator runs cost about 8 CPU seconds a cycle under
+       load, half of it in the static trim DAC.
+     - serious
+     - A leaner trim decoder, plain cascodes in the second OTA, and bypass in the
+       whole-modulator decks, judged by a count of decisions that disagree with OUT2.
+     - wrong_decisions and wrong_decisions_tracking in every whole-modulator run; the README
+       records the CPU seconds a cycle and the CI time. Built.
+   * - L2
+     - The output common modes were still settling inside the offset and charge-gain windows
+       (the first integrator's read 1.56 V at cycle 0 and 0.91 V at cycle 20), and under
+       mismatch that drift reads as offset.
+     - serious
+     - RST now also resets the CMFB capacitors of both integrators to their steady-state
+       charge, and the windows start at cycle 12.
+     - offset_cm_settled, charge_gain_cm_settled, calshift_cm_settled and trim_cm_settled at
+       every corner, each the common-mode error at the start of its bench's window. Built.
+   * - L3
+     - The hold-network margin is 50 degrees on the schematic, 5 degrees above its row, and
+       extraction adds capacitance to the loop.
+     - moderate
+     - The margin must hold at every corner on the extracted core.
+     - loop (phase_margin_bare) on the extracted core. Waits for the layout.
+   * - L4
+     - The charge-gain change is set by settling, not by the OTA's gain (0.056 % at tt,
+       0.129 % at ff_hot), and it climbs steeply with the capacitance on X, so extraction
+       takes straight from its margin.
+     - moderate
+     - The bench prints the OTA's virtual-ground error at the end of each phase and how far
+       it still moves in the last 40 ns.
+     - charge_gain (charge_gain_cp) at every corner, on the schematic now and on the extracted
+       core once the layout exists.
+
+Review of the remaining work
+----------------------------
+
+Once the modulator worked on the schematic, the plan for the corners, the drawn core, the
+model, the calibration logic and the datasheet was read again, and one more case came from a
+measurement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - A 2^17-cycle record of a 600 Hz tone holds 78.6 periods. With a Blackman-Harris window
+       the leakage alone caps SNDR near 87.5 dB, so the ideal loop reads 87.2 dB in place of
+       about 98 dB.
+     - serious
+     - The record holds a whole number of periods (500,000 cycles hold 300).
+     - spectrum bench and the SNDR routine's tests. Not built yet.
+   * - R17
+     - A model fitted to the transistor modulator agrees with it by construction and leaves
+       the residual and SNDR rows on a model that nothing compares with transistors.
+     - serious
+     - One model with parameters from block runs only, and a count-free DC error of both
+       compared as a row.
+     - modulator bench with the model. Not built yet.
+   * - R18
+     - A planted fault of C3 one unit short moves no figure of the model and lies in the drawn
+       cell, where a schematic patch reaches no simulation.
+     - serious
+     - The model-moving fault goes into a schematic block that the model benches simulate,
+       such as the trim string's ends exchanged.
+     - residual_offset through a planted fault. Not built yet.
+   * - R19
+     - The C1 and CR plate events give 27.8 uV at 85 C, and the rest of the budget brings the
+       high range to 77.97 dB before the CT events and the record's scatter.
+     - serious
+     - The high-range noise at 85 C is budgeted at 36 uV. The spectrum bench prints the noise
+       by source and a make target reruns it at 8 seeds.
+     - spectrum at ff_hot. Not built yet.
+   * - R20
+     - Without a working seventh count the residual stays under 150 uV, so neither the
+       residual row nor a wrong-neighbour fault can fail, and at the top of the range c + 1
+       wraps to 0.
+     - moderate
+     - The logic bench sweeps the offset across two trim steps without noise and requires
+       the exhaustive nearest code, and codes 63 and 0 past the ends with no wrapped count.
+     - logic bench and its planted fault. Not built yet.
+   * - R21
+     - The comparator fires close to CLK rising and BIT moves up to about 6 ns after the
+       edge, so logic counting on that edge captures some decisions a cycle late.
+     - moderate
+     - The logic counts BIT on CLK falling, and STA gets BIT's measured delay.
+     - comparator bench (BIT delay after CLK rising) at every corner, built; logic bench with
+       BIT moved 0 to 10 ns and the d_cosim run, not built yet.

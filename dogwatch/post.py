@@ -10,6 +10,8 @@ FIRST_COUNTED = 37          # cycle 32 after the reset ends at 4 us, read in the
 COUNTED = 256
 BIT_PHASE = 0.25e-6
 STATE_PHASE = 0.45e-6       # late in P1, where the first integrator holds its new state
+PHASE_ENDS = {"p1": 0.48e-6, "p2": 0.98e-6}
+SETTLE_SPAN = 40e-9
 FIRST_STATE = 12            # eight cycles after the reset ends, past the common-mode settling
 STATES = 16
 OFFSET_STATES = 8
@@ -53,8 +55,8 @@ def common_mode_error_mv(data, names, first, last):
     return 1e3 * max(measure.drift(data["time"], data[name], start, end) for name in names)
 
 
-def states(data, name, first=FIRST_STATE, count=STATES, step=1):
-    times = (first + step * np.arange(count)) * PERIOD + STATE_PHASE
+def states(data, name, first=FIRST_STATE, count=STATES, step=1, phase=STATE_PHASE):
+    times = (first + step * np.arange(count)) * PERIOD + phase
     time = data["time"]
     if times[-1] > time[-1]:
         raise ValueError(f"record ends at {time[-1]:g} s, before the last state sample")
@@ -101,6 +103,14 @@ def charge_gain():
         gains[load] = -(rising - falling) / (2 * GAIN_INPUT)
         report(f"gain_{load}", gains[load])
     report("change_pct", 100 * abs(gains["load"] - gains["bare"]) / abs(gains["bare"]))
+    # virtual-ground error at each phase end (static out/A plus what is left of the settling),
+    # and how far it still moves over the last 40 ns, which is zero once settled
+    for phase, delay in PHASE_ENDS.items():
+        for load in ("bare", "load"):
+            error = states(data, f"e_{load}", phase=delay)
+            earlier = states(data, f"e_{load}", phase=delay - SETTLE_SPAN)
+            report(f"error_{phase}_{load}_uv", 1e6 * np.median(np.abs(error)))
+            report(f"motion_{phase}_{load}_uv", 1e6 * np.median(np.abs(error - earlier)))
 
 
 def segment_offsets(data, count):

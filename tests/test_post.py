@@ -31,7 +31,7 @@ def run_dir(tmp_path, monkeypatch):
 def state_record(slopes, cycles=40, drifts=None):
     """States that step by a slope each cycle, and common modes at 0.9 V that drift by a
     fixed amount each cycle."""
-    time = np.linspace(0, cycles * post.PERIOD, 20 * cycles + 1)
+    time = np.linspace(0, cycles * post.PERIOD, 100 * cycles + 1)
     cycle = np.floor(time / post.PERIOD)
     record = {"time": time, **{name: slope * cycle for name, slope in slopes.items()}}
     for name, drift in (drifts or {}).items():
@@ -42,6 +42,14 @@ def state_record(slopes, cycles=40, drifts=None):
 OFFSET_MODES = {"cm1": 0.0, "cm2": 0.0}
 GAIN_MODES = {f"{stage}_{load}_{sign}": 0.0 for stage in ("cm1", "cm2") for load in ("bare", "load")
               for sign in ("pos", "neg")}
+
+
+def with_errors(record, p1=(0.0, 0.0), p2=(0.0, 0.0)):
+    """Virtual-ground errors (bare, load) that hold p1 late in P1 and p2 late in P2."""
+    phase = record["time"] % post.PERIOD
+    for index, load in enumerate(("bare", "load")):
+        record[f"e_{load}"] = np.where(phase < 0.495e-6, p1[index], p2[index])
+    return record
 
 
 # BITSTREAM
@@ -147,7 +155,7 @@ def test_offset_short_record_fails(run_dir):
 def test_charge_gain_change(run_dir, capsys):
     slopes = {"s_bare_pos": -0.02, "s_bare_neg": 0.02,
               "s_load_pos": -0.0199, "s_load_neg": 0.0199}
-    write(run_dir, "states.txt", state_record(slopes, drifts=GAIN_MODES))
+    write(run_dir, "states.txt", with_errors(state_record(slopes, drifts=GAIN_MODES)))
     post.charge_gain()
     values = figures(capsys)
     assert values["gain_bare"] == pytest.approx(0.2)
@@ -158,7 +166,7 @@ def test_charge_gain_change(run_dir, capsys):
 def test_charge_gain_change_either_way(run_dir, capsys):
     slopes = {"s_bare_pos": -0.0199, "s_bare_neg": 0.0199,
               "s_load_pos": -0.02, "s_load_neg": 0.02}
-    write(run_dir, "states.txt", state_record(slopes, drifts=GAIN_MODES))
+    write(run_dir, "states.txt", with_errors(state_record(slopes, drifts=GAIN_MODES)))
     post.charge_gain()
     assert figures(capsys)["change_pct"] == pytest.approx(100 * 0.0001 / 0.0199)
 
@@ -167,9 +175,38 @@ def test_charge_gain_common_mode_error(run_dir, capsys):
     # the window runs from cycle 12 to cycle 27; a second integrator drifting 2 mV a cycle
     # leaves 30 mV at its start
     slopes = {"s_bare_pos": -0.02, "s_bare_neg": 0.02, "s_load_pos": -0.02, "s_load_neg": 0.02}
-    write(run_dir, "states.txt", state_record(slopes, drifts={**GAIN_MODES, "cm2_load_neg": 2e-3}))
+    write(run_dir, "states.txt",
+          with_errors(state_record(slopes, drifts={**GAIN_MODES, "cm2_load_neg": 2e-3})))
     post.charge_gain()
     assert figures(capsys)["cm_error_mv"] == pytest.approx(30.0, rel=1e-6)
+
+
+def test_charge_gain_settling_errors_by_phase(run_dir, capsys):
+    slopes = {"s_bare_pos": -0.02, "s_bare_neg": 0.02, "s_load_pos": -0.02, "s_load_neg": 0.02}
+    record = with_errors(state_record(slopes, drifts=GAIN_MODES), p1=(3e-6, -40e-6), p2=(-1e-6, 7e-6))
+    write(run_dir, "states.txt", record)
+    post.charge_gain()
+    values = figures(capsys)
+    assert values["error_p1_bare_uv"] == pytest.approx(3.0)
+    assert values["error_p1_load_uv"] == pytest.approx(40.0)
+    assert values["error_p2_bare_uv"] == pytest.approx(1.0)
+    assert values["error_p2_load_uv"] == pytest.approx(7.0)
+    assert values["motion_p1_load_uv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_charge_gain_settling_motion(run_dir, capsys):
+    # an error decaying by 1 uV a nanosecond through the end of each phase moves 40 uV
+    slopes = {"s_bare_pos": -0.02, "s_bare_neg": 0.02, "s_load_pos": -0.02, "s_load_neg": 0.02}
+    record = with_errors(state_record(slopes, drifts=GAIN_MODES))
+    phase = record["time"] % post.PERIOD
+    record["e_load"] = 1e3 * (0.5e-6 - phase % 0.5e-6)
+    write(run_dir, "states.txt", record)
+    post.charge_gain()
+    values = figures(capsys)
+    assert values["motion_p1_load_uv"] == pytest.approx(40.0, rel=1e-3)
+    assert values["motion_p2_load_uv"] == pytest.approx(40.0, rel=1e-3)
+    assert values["error_p2_load_uv"] == pytest.approx(20.0, rel=1e-3)
+    assert values["motion_p1_bare_uv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_charge_gain_missing_vector_fails(run_dir):
