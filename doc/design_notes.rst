@@ -101,3 +101,52 @@ across a regeneration with a time constant near 50 ps, and the latch settled on 
 The clock include now carries sources whose edges, 2 to 12 ns after each rising clock edge,
 are breakpoints that keep the step short while the comparator decides. A 50-cycle run then
 decided every cycle with the sign of OUT2, at no extra run time.
+
+Trim DAC decoder
+----------------
+
+The first trim DAC chose its tap with a binary tree of 126 LVT transmission gates behind six
+inverters. Those 264 MOSFETs never switch in a modulator run, yet they took about half of its
+CPU time. Bits 1 and 0 now reach the 64 tap switches through a NAND2 predecoder, and bits 2 to 5
+go through a binary tree of 30 switches. Every switch is a minimum LVT PMOS whose shared n-well
+sits on TAP64, which leaves 122 MOSFETs. The taps lie between 0.836 and 0.964 V, so a PMOS with
+its gate at VSS keeps at least 0.836 V of gate drive, and with the well on the top tap no
+junction is forward biased and the body effect stays under 128 mV. At ss_cold the path from tap
+to VTRIM is 0.33 Mohm at code 0, against 0.51 Mohm before. The trim step stayed at 100.3 uV at
+tt, 108.5 uV at ss_cold and 92.6 uV at ff_hot (trim bench, schematic), and all 64 codes rise in
+8 mismatch samples at each corner (trim_taps bench). A 12 us modulator transient at tt took 32
+to 38 % less CPU time with the new DAC, in three pairs of plain ngspice runs made side by side.
+The netlist is written by circuits/make_trim_dac.py, and a unit test checks that the two agree.
+
+Common mode after a reset
+-------------------------
+
+The operating point leaves each switched-capacitor CMFB with whatever charge the open
+capacitors happen to get, and the refresh then removes only about a quarter of the error each
+cycle. In the offset bench the first integrator's output common mode read 1.56 V at cycle 0 and
+was still 10 mV off at cycle 20, and under mismatch that drift reads as offset. RSTS now also
+ties each CMFB control node to VBN and each output to VCM, which puts the CMFB capacitors at
+their steady-state charge. At ss_cold the first integrator's output common mode still steps by
+about 70 mV when the reset ends and comes back by a quarter a cycle, so the offset and
+charge-gain windows now start at cycle 12. The benches print the common-mode error at the start
+of each window, at most 5.0 mV in the runs made for this change (offset at 4 samples a corner,
+charge_gain, calshift at 2 samples a corner, trim, all on the schematic).
+
+Second OTA without boosters
+---------------------------
+
+The second OTA carried the same NMOS and PMOS cascode boosters as the first. Its errors reach
+the input shaped by the first integrator's gain, so it needs no 90 dB, and the boosters cost
+20 MOSFETs and four more loops to prove stable. The cascodes are now biased from two diodes of
+higher current density than the cascodes, which leave 0.19 to 0.21 V across the sinks and 0.25
+to 0.38 V across the sources. The loop2 bench gives 56.6 to 57.4 dB of DC gain and 90 to 101
+degrees of margin at the three corners (schematic). A 12 us modulator transient at tt took 14 %
+less CPU time than with the boosters, in two plain ngspice runs made side by side.
+
+Next stages of the charge-gain bench
+------------------------------------
+
+Once the charge-gain window moved to cycles 12 to 27, the second integrators that load the
+first ones ran into their rails under the ramps, and their common mode moved by 56 mV inside
+the window. They are now held in reset. Their sampling capacitors still load each output exactly
+as in operation, since the OTA side of CS2 sits at VCMX during P1 either way.

@@ -67,6 +67,19 @@ def read_wrdata(path):
     return data
 
 
+def merge_repeated_times(data):
+    """Keep the last of any points that wrdata printed with the same time.
+
+    ngspice prints time to ten digits, so two steps a few fs apart at a breakpoint can come out
+    equal. A time that goes backwards is an error.
+    """
+    time = _vector("time", data["time"], minimum=2)
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time: goes backwards")
+    keep = np.append(time[1:] > time[:-1], True)
+    return {name: np.asarray(values)[keep] for name, values in data.items()}
+
+
 # MODULATOR OUTPUT
 
 def bitstream(time, bit_voltage, period, first_cycle, cycles, phase, threshold, guard=3e-9):

@@ -40,7 +40,10 @@ DECISION_MARGIN = 5e-3      # OUT2 closer to zero than this is not judged
 
 def run_file(name):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    return measure.read_wrdata(os.path.join(folder, name))
+    data = measure.read_wrdata(os.path.join(folder, name))
+    if "time" in data:
+        data = measure.merge_repeated_times(data)
+    return data
 
 
 def report(name, value):

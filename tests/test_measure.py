@@ -112,6 +112,21 @@ def test_bitstream_nan():
         measure.bitstream(time, voltage, PERIOD, 1, 5, 400e-9, 0.9)
 
 
+# REPEATED TIMES
+
+def test_merge_repeated_times_keeps_the_later_point():
+    data = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "v": np.array([5.0, 6.0, 7.0, 8.0])}
+    merged = measure.merge_repeated_times(data)
+    assert list(merged["time"]) == [0.0, 1.0, 2.0]
+    assert list(merged["v"]) == [5.0, 7.0, 8.0]
+
+
+def test_merge_repeated_times_rejects_time_going_back():
+    data = {"time": np.array([0.0, 2.0, 1.0]), "v": np.zeros(3)}
+    with pytest.raises(ValueError, match="backwards"):
+        measure.merge_repeated_times(data)
+
+
 # WRONG DECISIONS
 
 def decision_wave(levels, answers, period=1e-6, step=1e-9):

@@ -102,6 +102,21 @@ def test_bitstream_error_against_negative_input(run_dir, capsys):
     assert figures(capsys)["error_pct"] == pytest.approx(100.0)
 
 
+def test_bitstream_with_a_repeated_time_point(run_dir, capsys):
+    record = bit_record(lambda n: n % 4 != 0)
+    decisions = decision_record(lambda n: n % 4 != 0)
+    for table in (record, decisions):
+        for name in table:
+            table[name] = np.insert(table[name], 5000, table[name][5000])
+    write(run_dir, "bit.txt", record)
+    write(run_dir, "level.txt", {"input_level": np.array([0.5, 0.5])})
+    write(run_dir, "decisions.txt", decisions)
+    post.bitstream("mean_error_pct")
+    values = figures(capsys)
+    assert values["mean_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert values["wrong_decisions"] == 0
+
+
 def test_bitstream_missing_decisions_fails(run_dir):
     write(run_dir, "bit.txt", bit_record(lambda n: 1))
     write(run_dir, "level.txt", {"input_level": np.array([0.5, 0.5])})
