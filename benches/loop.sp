@@ -2,7 +2,7 @@ dogwatch_adc first integrator loop gain in the transfer and hold networks
 .param vdd=1.8 cpar=20p
 Vsupply vdd 0 {vdd}
 .include benches/supplies.inc
-Xbias vdd 0 ibias vcmx vbp1 vbn1 vrn1 vrp1 vbp2 vbn2 vrn2 vrp2 bias
+Xbias vdd 0 ibias vcm vcmx vbp1 vbn1 vrn1 vrp1 vbp2 vbn2 bias
 
 * STATIC PHASES
 * Transfer network: C2 joined (S3), C3 held at VCMX (S4), plates on P1. Hold network: C3 joined (S5).

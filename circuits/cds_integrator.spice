@@ -84,10 +84,11 @@ XS4NN CSTN P2 CMFB VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.14
 XS4NP CSTN P2B CMFB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT COMPENSATION
-* 17.17 um square MIM, 0.6 pF per output. In the hold network C2 floats and the load falls to about
-* 0.8 pF, which put the crossover at 107 MHz with 30 degrees of margin; this holds it near 55 MHz.
-XCLP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-XCLN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+* 21 um square MIM, 0.9 pF per output. In the hold network C2 floats and the load falls to about
+* 0.8 pF, which put the crossover at 107 MHz with 30 degrees of margin. At 0.6 pF the hold network
+* kept only 45.5 degrees with slow transistors and low capacitors, and 0.9 pF keeps 48.
+XCLP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCLN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * ESTIMATED WIRE LOADS
 * estimated wire load

@@ -17,9 +17,10 @@ XMPB Y B SP VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 * CKC low resets every inner node to VDD; CKC high fires. INP above INN pulls ON low.
 * 4/0.15 tail, on hard at ss_cold
 XMT TAIL CKC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4/0.15 pair, 1 mV decision in about 1 ns at ss_cold, a few fF of gate to couple kickback
-XM1 DP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 DN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8/0.3 pair, four times the area of a 4/0.15 pair, whose 7.7 mV sigma of offset gave 24 mV at
+* 3 sigma; 1 mV still decides in a few ns at ss_cold
+XM1 DP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 DN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1.5/0.15 latch pair, regeneration time constant under 50 ps
 XM3 ON OP DP VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XM4 OP ON DN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58

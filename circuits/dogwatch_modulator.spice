@@ -2,7 +2,7 @@
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 BIT
 
 * BIAS AND PHASES
-Xbias VDD VSS IBIAS VCMX VBP1 VBN1 VRN1 VRP1 VBP2 VBN2 VRN2 VRP2 bias
+Xbias VDD VSS IBIAS VCM VCMX VBP1 VBN1 VRN1 VRP1 VBP2 VBN2 bias
 Xclock VDD VSS CLK RST P1 P1B P1E P1EB P1R P1RB P2 P2B P2E P2EB S3 S4 S5 RSTS RSTSB CKC clock_gen
 
 * FIRST INTEGRATOR
