@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test signoff check modulator clean
+.PHONY: setup test signoff check modulator cycle-time layout lvs-klayout crossings clean
 
 setup: $(VENV)/.installed
 
@@ -15,14 +15,77 @@ $(VENV)/.installed: requirements.txt
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: test lvs-klayout signoff
 
 modulator: setup
 	signoff sim signoff/dogwatch.toml tracking --corner tt
+
+# CPU seconds a cycle of one whole-modulator run at tt, 293.5 cycles from RST. Run it on an idle
+# machine.
+cycle-time: setup
+	$(PYTHON) -c "import resource, subprocess; \
+	subprocess.run(['signoff', 'sim', 'signoff/dogwatch.toml', 'modulator', '--corner', 'tt', \
+	'--at', 'lowrange=0', '-j', '1', '--out', 'build/cycle-time'], check=True); \
+	usage = resource.getrusage(resource.RUSAGE_CHILDREN); \
+	print(f'cpu_s_per_cycle = {(usage.ru_utime + usage.ru_stime) / 293.5:.2f}')"
+
+# LAYOUT
+# The kit's KLayout device cells draw only with gdsfactory 8.5.0, in a venv that sees the
+# klayout module of PYTHON_EXE.
+LAYOUT_VENV := build/layout-venv
+LAYOUT_PYTHON := $(LAYOUT_VENV)/bin/python3
+LVS_SCHEMATIC ?= circuits/cds_integrator.spice
+LVS_DIR := $(abspath build/lvs-klayout)
+
+layout: build/gds/cds_integrator.gds
+
+$(LAYOUT_VENV)/.installed: layout/requirements.txt
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
+	$(LAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r layout/requirements.txt
+	touch $@
+
+build/gds/cds_integrator.gds: layout/cds_integrator.py $(LAYOUT_VENV)/.installed
+	$(LAYOUT_PYTHON) layout/cds_integrator.py $@
+
+# The kit's KLayout LVS deck, with the schematic written as M and C elements in SI units
+lvs-klayout: build/gds/cds_integrator.gds
+	rm -rf $(LVS_DIR) && mkdir -p $(LVS_DIR)
+	python3 layout/cdl.py $(LVS_SCHEMATIC) > $(LVS_DIR)/cds_integrator.cdl
+	klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/lvs/sky130.lvs \
+	    -rd input=$(abspath build/gds/cds_integrator.gds) -rd schematic=$(LVS_DIR)/cds_integrator.cdl \
+	    -rd report=$(LVS_DIR)/cds_integrator.lvsdb -rd target_netlist=$(LVS_DIR)/cds_integrator.cir \
+	    -rd thr=1 -rd run_mode=deep -rd lvs_sub=VSS -rd schematic_simplify=true \
+	    > $(LVS_DIR)/lvs.log 2>&1 || { tail -3 $(LVS_DIR)/lvs.log; exit 1; }
+	@test -s $(LVS_DIR)/cds_integrator.lvsdb || { echo "no LVS report"; exit 1; }
+	@grep -q "Netlists match" $(LVS_DIR)/lvs.log || { echo "no match in $(LVS_DIR)/lvs.log"; exit 1; }
+	@echo "KLayout LVS: cds_integrator matches $(LVS_SCHEMATIC)"
+
+# CROSSINGS
+# Each bench runs once at each crossing corner, outside CI, in its own folder, so `make -j2
+# crossings` runs two at a time. Benches are listed in the order to run them; set
+# CROSSING_BENCHES to run fewer.
+CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_hot fast_cold_high_supply slow_low_passives fast_high_passives
+CROSSING_BENCHES := bias comparator clock_gen loop trim_taps offset loop2 trim
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+
+.PHONY: $(CROSSING_RUNS)
+$(CROSSING_RUNS): build/crossings/%.log: setup
+	@mkdir -p build/crossings
+	@run=$*; command="signoff sim crossings/crossings.toml $${run%%.*} --corner $${run#*.} --out build/crossings/$$run"; \
+	echo "$$command"; { echo "$$command"; $$command 2>&1; echo "exit status $$?"; } > $@
+
+crossings: $(CROSSING_RUNS)
+	@status=0; for log in $(CROSSING_RUNS); do \
+	  run=$$(basename $$log .log); \
+	  grep -E "^($${run%%.*} $${run#*.}:|row )" $$log || echo "$${run%%.*} $${run#*.}: no figures"; \
+	  grep -qx "exit status 0" $$log || { echo "$${run%%.*} $${run#*.}: signoff sim $$(tail -1 $$log), see $$log"; status=1; }; \
+	done > build/crossings/figures.txt; \
+	echo "== build/crossings/figures.txt"; cat build/crossings/figures.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -8,13 +8,13 @@ Vsupply vdd 0 {vdd}
 Vcal_src cal 0 {vdd}
 
 * PINS
-* At VCM, then plus vpins from 20.75 us and minus vpins from 30.75 us, changing in P2, so one
+* At VCM, then plus vpins from 22.75 us and minus vpins from 32.75 us, changing in P2, so one
 * integrator with one mismatch draw sees all three.
 .param tc=0.75u
-Vinp_src inp_s 0 pwl(0 0.9 {20u+tc} 0.9 {20u+tc+2n} {0.9+vpins/2} {30u+tc} {0.9+vpins/2}
-+ {30u+tc+2n} {0.9-vpins/2})
-Vinn_src inn_s 0 pwl(0 0.9 {20u+tc} 0.9 {20u+tc+2n} {0.9-vpins/2} {30u+tc} {0.9-vpins/2}
-+ {30u+tc+2n} {0.9+vpins/2})
+Vinp_src inp_s 0 pwl(0 0.9 {22u+tc} 0.9 {22u+tc+2n} {0.9+vpins/2} {32u+tc} {0.9+vpins/2}
++ {32u+tc+2n} {0.9-vpins/2})
+Vinn_src inn_s 0 pwl(0 0.9 {22u+tc} 0.9 {22u+tc+2n} {0.9-vpins/2} {32u+tc} {0.9-vpins/2}
++ {32u+tc+2n} {0.9+vpins/2})
 Rinp inp_s inp 100
 Rinn inn_s inn 100
 
@@ -35,7 +35,7 @@ Xload vdd 0 out1p out1n x2load_p x2load_n out2p out2n out2p out2n cmfb_load vcm 
 * RUN
 * The same integrator runs twice, first with the pins at VCM throughout and then with the pin
 * steps, so the offset's slow drift over the run cancels in the difference. States are read
-* late in P1 of cycles 12 to 19, 22 to 29 and 32 to 39.
+* late in P1 of cycles 14 to 21, 24 to 31 and 34 to 41.
 .control
 set num_threads=1
 set wr_singlescale
@@ -44,14 +44,14 @@ save v(out1p) v(out1n) v(out2p) v(out2n)
 set stepped = $&pins_level
 alterparam vpins = 0
 reset
-tran 10n 40u 0 20n
+tran 10n 42u 0 20n
 let s1 = v(out1p) - v(out1n)
 let cm1 = (v(out1p) + v(out1n))/2
 let cm2 = (v(out2p) + v(out2n))/2
 wrdata reference.txt s1 cm1 cm2
 alterparam vpins = $stepped
 reset
-tran 10n 40u 0 20n
+tran 10n 42u 0 20n
 let s1 = v(out1p) - v(out1n)
 let cm1 = (v(out1p) + v(out1n))/2
 let cm2 = (v(out2p) + v(out2n))/2

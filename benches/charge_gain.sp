@@ -64,12 +64,12 @@ Xnext_ln vdd 0 oln_p oln_n x2next_ln_p x2next_ln_n o2ln_p o2ln_n o2ln_p o2ln_n c
 + v(x2next_ln_n)=0.4 v(cmfb_next_ln)=0.63
 
 * RUN
-* States are read late in P1 of cycles 12 to 27, once every output common mode has settled
+* States are read late in P1 of cycles 14 to 29, once every output common mode has settled
 * after the reset. The virtual-ground error e is read 20 ns before each phase ends.
 .control
 set num_threads=1
 save v(obp_p) v(obp_n) v(obn_p) v(obn_n) v(olp_p) v(olp_n) v(oln_p) v(oln_n) v(o2bp_p) v(o2bp_n) v(o2bn_p) v(o2bn_n) v(o2lp_p) v(o2lp_n) v(o2ln_p) v(o2ln_n) v(xbp_p) v(xbp_n) v(xlp_p) v(xlp_n)
-tran 10n 28u 0 20n
+tran 10n 30u 0 20n
 let s_bare_pos = v(obp_p) - v(obp_n)
 let s_bare_neg = v(obn_p) - v(obn_n)
 let s_load_pos = v(olp_p) - v(olp_n)

@@ -36,12 +36,12 @@ Xref2 vdd 0 vrefp vrefn vcm d db p2 p2b p1 p1b ref2p ref2n ref_switches
 .ic v(xp)=0.4 v(xn)=0.4 v(cmfb_dut)=0.67 v(x2load_p)=0.4 v(x2load_n)=0.4 v(cmfb_load)=0.63
 
 * RUN
-* States are read late in P1 of cycles 12, 14, ... 26, once both output common modes have
+* States are read late in P1 of cycles 14, 16, ... 28, once both output common modes have
 * settled after the reset.
 .control
 set num_threads=1
 save v(out1p) v(out1n) v(out2p) v(out2n)
-tran 10n 27u 0 20n
+tran 10n 29u 0 20n
 let s1 = v(out1p) - v(out1n)
 let cm1 = (v(out1p) + v(out1n))/2
 let cm2 = (v(out2p) + v(out2n))/2

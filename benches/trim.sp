@@ -12,11 +12,11 @@ Rinp in_s inp 100
 Rinn in_s inn 100
 
 * TRIM CODES
-* Codes 0, 31, 32 and 63 in turn, changing in P2 at 20.75, 30.75 and 40.75 us.
+* Codes 0, 31, 32 and 63 in turn, changing in P2 at 22.75, 32.75 and 42.75 us.
 .param tc=0.75u
-Vlow_bits low 0 pwl(0 0 {20u+tc} 0 {20u+tc+2n} {vdd} {30u+tc} {vdd} {30u+tc+2n} 0
-+ {40u+tc} 0 {40u+tc+2n} {vdd})
-Vhigh_bit high 0 pwl(0 0 {30u+tc} 0 {30u+tc+2n} {vdd})
+Vlow_bits low 0 pwl(0 0 {22u+tc} 0 {22u+tc+2n} {vdd} {32u+tc} {vdd} {32u+tc+2n} 0
++ {42u+tc} 0 {42u+tc+2n} {vdd})
+Vhigh_bit high 0 pwl(0 0 {32u+tc} 0 {32u+tc+2n} {vdd})
 Xtrim vdd 0 vrefp vrefn low low low low low high vtrim trim_dac
 
 * FIRST INTEGRATOR WITH THE SECOND AS LOAD
@@ -34,11 +34,11 @@ Xload vdd 0 out1p out1n x2load_p x2load_n out2p out2n out2p out2n cmfb_load vcm 
 .ic v(xp)=0.4 v(xn)=0.4 v(cmfb_dut)=0.67 v(x2load_p)=0.4 v(x2load_n)=0.4 v(cmfb_load)=0.63
 
 * RUN
-* States are read late in P1 of cycles 12 to 19, 22 to 29, 32 to 39 and 42 to 49.
+* States are read late in P1 of cycles 14 to 21, 24 to 31, 34 to 41 and 44 to 51.
 .control
 set num_threads=1
 save v(out1p) v(out1n) v(out2p) v(out2n)
-tran 10n 50u 0 20n
+tran 10n 52u 0 20n
 let s1 = v(out1p) - v(out1n)
 let cm1 = (v(out1p) + v(out1n))/2
 let cm2 = (v(out2p) + v(out2n))/2

@@ -2,29 +2,33 @@
 + GNP GNN GPP GPN CGNP CGNN CGPP CGPN
 
 * INPUT PAIR
-* 112 units of 4/2, 280 uA
-XMT TS VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=112
-* 100/0.5 LVT in its own well, gm about 1.4 mS at 140 uA, gate 0.2 pF
-XMIP FP XP TS TS sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-XMIN FN XN TS TS sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+* 448/2 as 28 fingers of 16/2, 280 uA
+XMT TS VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=28
+* 100/0.5 LVT as four 25/0.5 fingers in ABBA order, in its own well, gm about 1.4 mS at 140 uA,
+* gate 0.2 pF
+XMIP FP XP TS TS sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 m=4
+XMIN FN XN TS TS sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 m=4
+* two 25/0.5 dummies at the ends of the pair, all terminals on the tail
+XMID TS TS TS TS sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 m=2
 
 * FOLDING SINKS
-* 76 units of 2/1, 190 uA, gate driven by the CMFB
-XMSP FP CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=76
-XMSN FN CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=76
+* 152/1 as 8 fingers of 19/1, 190 uA, gate driven by the CMFB
+XMSP FP CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=8
+XMSN FN CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=8
 
 * CASCODES
 * Each cascode gate CG* is a port apart from its booster output G*, joined one level up, so that
 * a loop bench can open every booster loop.
-* 40/1 LVT, 50 uA
-XMNCP OUTP CGNP FP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMNCN OUTN CGNN FN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 150/0.35 LVT in its own well, 0.55 V gate-source at ss_cold leaves the booster input saturated
-XMPCP OUTP CGPP TP TP sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.6 ps=300.6
-XMPCN OUTN CGPN TN TN sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.6 ps=300.6
-* 20 units of 4/2, 50 uA
-XMTP TP VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20
-XMTN TN VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20
+* 40/1 LVT as two 20/1 fingers, 50 uA
+XMNCP OUTP CGNP FP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2
+XMNCN OUTN CGNN FN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2
+* 150/0.35 LVT as ten 15/0.35 fingers in its own well, 0.55 V gate-source at ss_cold leaves the
+* booster input saturated
+XMPCP OUTP CGPP TP TP sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=10
+XMPCN OUTN CGPN TN TN sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=10
+* 80/2 as 5 fingers of 16/2, 50 uA
+XMTP TP VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5
+XMTN TN VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5
 
 * NMOS CASCODE BOOSTERS
 * 2 units of 4/2, 5 uA tail
@@ -87,24 +91,9 @@ XS4NP CSTN P2B CMFB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 * 21 um square MIM, 0.9 pF per output. In the hold network C2 floats and the load falls to about
 * 0.8 pF, which put the crossover at 107 MHz with 30 degrees of margin. At 0.6 pF the hold network
 * kept only 45.5 degrees with slow transistors and low capacitors, and 0.9 pF keeps 48.
-XCLP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-XCLN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCLP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCLN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* ESTIMATED WIRE LOADS
-* estimated wire load
-CwOP OUTP VSS 20f
-* estimated wire load
-CwON OUTN VSS 20f
-* estimated wire load, CMFB MIM bottom plates
-CwCCP SENSEP VSS 7.5f
-* estimated wire load, CMFB MIM bottom plates
-CwCCN SENSEN VSS 7.5f
-* estimated wire load, CMFB MIM bottom plates
-CwCSP CSBP VSS 2.7f
-* estimated wire load, CMFB MIM bottom plates
-CwCSN CSBN VSS 2.7f
-* estimated wire load, compensation MIM bottom plates
-CwCB VDD VSS 20f
 .ends ota_main
 
 .subckt cds_integrator VDD VSS INP INN VCM VCMX VTRIM REFP REFN LOWRANGE CAL RSTS RSTSB
@@ -163,23 +152,30 @@ XMgdl_in GDL GDLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMgdl_ip GDL GDLB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT CAPACITORS
-* 9.85 um square MIM units give 0.2 pF; top plates face the virtual ground.
-XC1P XP AP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XC1N XN AN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XC1LP XP ALP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XC1LN XN ALN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCRP XP REFP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCRN XN REFN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* two 6.91 um square MIM units give 0.2 pF, centred in one array; top plates face the virtual
+* ground.
+XC1P XP AP sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91 m=2
+XC1N XN AN sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91 m=2
+XC1LP XP ALP sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91 m=2
+XC1LN XN ALN sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91 m=2
+XCRP XP REFP sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91 m=2
+XCRN XN REFN sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91 m=2
 * 10 fF trim capacitor and its dummy
 XCTP XP TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCTN XN TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 
 * INTEGRATING AND HOLDING CAPACITORS
-* 22.21 um square units give 1 pF; the top plate sits on the switched side, the bottom plate on the OTA output.
-XC2P PP FBP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XC2N PN FBN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XC3P RP FBP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XC3N RN FBN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* two 15.65 um square units give 1 pF; the top plate sits on the switched side, the bottom plate on the OTA output.
+XC2P PP FBP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 m=2
+XC2N PN FBN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 m=2
+XC3P RP FBP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 m=2
+XC3N RN FBN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 m=2
+
+* DUMMY UNITS
+* the rings of dummy units round the three capacitor arrays, plates shorted to VSS
+XCDI VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91 m=20
+XCDF VSS VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 m=16
+XCDT VSS VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=10
 
 * INPUT SWITCHES
 * LVT transmission gates, 1/0.15 and 2/0.35, conduct at mid-supply at ss_cold; about 5 kohm against 0.4 pF.
@@ -257,22 +253,4 @@ XMrcp_p FBP RSTSB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32
 XMrcn_n FBN RSTS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrcn_p FBN RSTSB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ESTIMATED WIRE LOADS
-* MIM bottom plates at about 5 % of the capacitor, routing at the virtual ground and the switched plates
-CwAP AP VSS 12f
-CwAN AN VSS 12f
-CwALP ALP VSS 12f
-CwALN ALN VSS 12f
-CwREFP REFP VSS 12f
-CwREFN REFN VSS 12f
-CwTP TP VSS 2f
-CwTN TN VSS 2f
-CwFBP FBP VSS 110f
-CwFBN FBN VSS 110f
-CwXP XP VSS 20f
-CwXN XN VSS 20f
-CwPP PP VSS 5f
-CwPN PN VSS 5f
-CwRP RP VSS 5f
-CwRN RN VSS 5f
 .ends cds_integrator

@@ -127,10 +127,11 @@ cycle. In the offset bench the first integrator's output common mode read 1.56 V
 was still 10 mV off at cycle 20, and under mismatch that drift reads as offset. RSTS now also
 ties each CMFB control node to VBN and each output to VCM, which puts the CMFB capacitors at
 their steady-state charge. At ss_cold the first integrator's output common mode still steps by
-about 70 mV when the reset ends and comes back by a quarter a cycle, so the offset and
-charge-gain windows now start at cycle 12. The benches print the common-mode error at the start
-of each window, at most 5.0 mV in the runs made for this change (offset at 4 samples a corner,
-charge_gain, calshift at 2 samples a corner, trim, all on the schematic).
+about 70 mV when the reset ends and comes back by a quarter a cycle. The benches now print the
+common-mode error at the start of each window. With the windows from cycle 12 it read at most
+5.0 mV on the schematic (offset at 4 samples a corner, charge_gain, calshift at 2 samples a
+corner, trim) but up to 9.0 mV on the extracted core at ss_cold (offset, 2 samples), so every
+integrator bench's window now starts at cycle 14.
 
 Second OTA without boosters
 ---------------------------
@@ -150,3 +151,40 @@ Once the charge-gain window moved to cycles 12 to 27, the second integrators tha
 first ones ran into their rails under the ramps, and their common mode moved by 56 mV inside
 the window. They are now held in reset. Their sampling capacitors still load each output exactly
 as in operation, since the OTA side of CS2 sits at VCMX during P1 either way.
+
+Floating plates of C1L in the layout
+------------------------------------
+
+In the high range the free plates of C1L float. In the first drawing their tracks ran beside AN
+and the CMFB plate nodes with couplings that differed between the halves, so every switching
+edge put charge onto X, and the extracted integrator read -851 uV of offset at trim code 32. ALP
+and ALN now have VSS shield tracks and their trunks run between VSS trunks, and the same bench
+reads -7 uV (trim bench, extracted, tt).
+
+Loop gain negative at low frequency
+-----------------------------------
+
+The first extracted loop bench printed margins near 448 degrees. An XN track ran about 100 um
+beside OUTP, and with 100 dB of gain that 1 fF made the loop gain negative below about 1 kHz,
+which the margin routine read as a loop positive at DC. The virtual-ground, C2 and C3 plate
+tracks now have VSS shields, and the capacitor arrays stand on the channel below them so the CT
+stubs no longer run side by side. The outputs and feedback plates keep an empty track either
+side, which cut the FBP to FBN coupling from 141 to 60 fF.
+
+Charge gain and common mode on the extracted core
+-------------------------------------------------
+
+On the extracted core the wiring slows the first OTA. Its unity-gain frequency in the transfer
+network fell from 64 to 36 MHz at tt, and the charge-gain change rose to 0.32 % at tt with the
+0.9 pF output compensation chosen on the schematic. Since the wiring also adds margin (the hold
+network reads 73 to 77 degrees extracted), the compensation is now 0.3 pF per output. That gives
+0.23 % at tt, 0.20 % at ss_cold and 0.36 % at ff_hot (charge_gain bench, extracted), so the row
+is still missed at ff_hot.
+
+The same runs show the output common mode of each first integrator moving by about 3 mV a cycle
+with its differential ramp, up when the output ramps one way and down the other, so something
+in the drawing turns differential output into common mode. The common-mode error at the start
+of the charge-gain window is about 50 mV, against 3 mV on the schematic. One asymmetry stands
+out in the extracted netlist, 30 fF from the CMFB control node to FBN against 9 fF to FBP. By
+itself that would move the common mode by about 3 % of the differential output, a fifth of
+what the runs show, so the cause is not found yet.

@@ -143,7 +143,7 @@ def test_offset_from_slope_over_two_cycles(run_dir, capsys):
 
 @pytest.mark.parametrize("drifts", [{"cm1": 1e-3, "cm2": -0.5e-3}, {"cm1": 0.5e-3, "cm2": -1e-3}])
 def test_offset_common_mode_error_takes_the_larger(run_dir, capsys, drifts):
-    # the window runs from cycle 12 to cycle 26, so 1 mV a cycle leaves 14 mV at its start
+    # the window runs from cycle 14 to cycle 28, so 1 mV a cycle leaves 14 mV at its start
     write(run_dir, "states.txt", state_record({"s1": 0.0}, drifts=drifts))
     post.offset()
     assert figures(capsys)["cm_error_mv"] == pytest.approx(14.0, rel=1e-6)
@@ -162,7 +162,7 @@ def test_offset_sign_follows_slope(run_dir, capsys):
 
 
 def test_offset_short_record_fails(run_dir):
-    write(run_dir, "states.txt", state_record({"s1": 0.1e-3}, cycles=24, drifts=OFFSET_MODES))
+    write(run_dir, "states.txt", state_record({"s1": 0.1e-3}, cycles=28, drifts=OFFSET_MODES))
     with pytest.raises(ValueError):
         post.offset()
 
@@ -187,7 +187,7 @@ def test_charge_gain_change_either_way(run_dir, capsys):
 
 
 def test_charge_gain_common_mode_error(run_dir, capsys):
-    # the window runs from cycle 12 to cycle 27; a second integrator drifting 2 mV a cycle
+    # the window runs from cycle 14 to cycle 29; a second integrator drifting 2 mV a cycle
     # leaves 30 mV at its start
     slopes = {"s_bare_pos": -0.02, "s_bare_neg": 0.02, "s_load_pos": -0.02, "s_load_neg": 0.02}
     write(run_dir, "states.txt",
@@ -231,12 +231,12 @@ def test_charge_gain_missing_vector_fails(run_dir):
 
 
 def segment_record(slopes, cycles=60):
-    # one state record holding each slope for ten cycles from cycle 10
+    # one state record holding each slope for ten cycles from cycle 12
     time = np.linspace(0, cycles * post.PERIOD, 20 * cycles + 1)
     cycle = np.floor(time / post.PERIOD)
     slope = np.zeros_like(time)
     for segment, value in enumerate(slopes):
-        slope[(cycle >= 10 + 10 * segment) & (cycle < 20 + 10 * segment)] = value
+        slope[(cycle >= 12 + 10 * segment) & (cycle < 22 + 10 * segment)] = value
     common = np.full_like(time, 0.9)
     return {"time": time, "s1": np.cumsum(slope * np.gradient(cycle)), "cm1": common, "cm2": common}
 
@@ -285,12 +285,12 @@ def test_trim_step_and_charge(run_dir, capsys):
 
 
 def test_trim_common_mode_error(run_dir, capsys):
-    # the first window starts at cycle 12 and the last state is cycle 49
+    # the first window starts at cycle 14 and the last state is cycle 51
     record = segment_record([0.0] * len(post.TRIM_CODES))
     record["cm2"] = 0.9 + 0.02 * np.exp(-record["time"] / 2e-6)
     write(run_dir, "states.txt", record)
     post.trim()
-    expected = 20 * (np.exp(-12.45 / 2) - np.exp(-49.45 / 2))
+    expected = 20 * (np.exp(-14.45 / 2) - np.exp(-51.45 / 2))
     assert figures(capsys)["cm_error_mv"] == pytest.approx(expected, rel=1e-3)
 
 
