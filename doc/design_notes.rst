@@ -178,7 +178,7 @@ On the extracted core the wiring slows the first OTA. Its unity-gain frequency i
 network fell from 64 to 36 MHz at tt, and the charge-gain change rose to 0.32 % at tt with the
 0.9 pF output compensation chosen on the schematic. Since the wiring also adds margin (the hold
 network reads 73 to 77 degrees extracted), the compensation is now 0.3 pF per output. That gives
-0.23 % at tt, 0.20 % at ss_cold and 0.36 % at ff_hot (charge_gain bench, extracted), so the row
+0.24 % at tt, 0.21 % at ss_cold and 0.37 % at ff_hot (charge_gain bench, extracted, window from cycle 14), so the row
 is still missed at ff_hot.
 
 The same runs show the output common mode of each first integrator moving by about 3 mV a cycle
