@@ -56,6 +56,23 @@ slow_cold is the ss_cold corner of the sign-off configuration. It is run again s
 column comes from the same set of runs. Its comparator and bias figures equal those of the
 ss_cold runs of the same benches.
 
+Changes since this run
+----------------------
+
+The figures below come from one run of every crossing, made before these changes, and the
+crossings have not been run again since.
+
+- VCMX missed its 0.35 to 0.45 V row at four crossings, because it was 10 uA into a 40 kohm
+  res_high_po. It is now a 5:4 divider of equal res_high_po units from VCM, and reads 0.3999 V
+  at tt, ss_cold and ff_hot (bias bench, schematic).
+- The two passive crossings, where the hold-network margin came within a degree of its row,
+  stand in CI as the configuration signoff/passives.toml, with phase_margin_bare,
+  booster_margin_first and bias_vcmx on the extracted first integrator.
+- The comparator's input pair grew from 4/0.15 to 8/0.3 after comparator_offset read 24 mV at
+  3 sigma. It reads 9.3 mV at tt over 16 samples (comparator bench, schematic).
+- The first integrator is now drawn, every bench here simulates its extracted netlist, and its
+  output compensation fell from 0.6 to 0.3 pF a side, since the wiring slows its loop.
+
 How the figures were made
 -------------------------
 
@@ -266,12 +283,10 @@ What was not run
 
 - No mismatch. offset_pretrim and comparator_offset are 3 sigma rows over 16 samples, and here
   one nominal run of each is held to the same limit, which bounds only the systematic part.
-  The comparator_offset row itself reads 24.0 mV at tt, 24.6 mV at ss_cold and 23.5 mV at
-  ff_hot against 20 mV, so it is missed at the sign-off corners already (comparator bench,
-  schematic, ``signoff sim signoff/dogwatch.toml comparator --corner C --samples 16``).
 - The charge_gain, calshift, modulator, tracking and startup benches, which are not the
   shortest bench of their block.
-- The extracted first integrator. Every run here is the schematic.
+- The extracted first integrator. Every run here is the schematic, and the schematic of that
+  time still had its estimated wire loads.
 - The rows booster_margin_first, offset_cm_settled and trim_cm_settled were added to
   crossings/crossings.toml after this run. Their figures above were compared with the limits by
   hand, and all are met.

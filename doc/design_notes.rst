@@ -188,3 +188,14 @@ of the charge-gain window is about 50 mV, against 3 mV on the schematic. One asy
 out in the extracted netlist, 30 fF from the CMFB control node to FBN against 9 fF to FBP. By
 itself that would move the common mode by about 3 % of the differential output, a fifth of
 what the runs show, so the cause is not found yet.
+
+Start-up common mode
+--------------------
+
+The first clean-clone run with the extracted first integrator gave no start-up figure at any
+corner. After the supply ramp the first integrator's output common mode came within 50 mV of
+VCM for good at 21 us (tt), 31 us (ss_cold) and 56 us (ff_hot), but the second integrator's
+never did in the 70 us run: after 40 us it swung between 0.88 and 1.01 V with the modulator's
+states and ended 25 to 56 mV above VCM. The first landing's tree settled in 26 us. Since then the
+second OTA lost its boosters, the first integrator was drawn and its compensation changed, and
+which of these moves the second integrator's common mode has not been found yet.

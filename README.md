@@ -30,56 +30,81 @@ the OTA's offset and 1/f noise cancel and 20 pF at that node barely moves the ch
 
 | cell | contents |
 |---|---|
-| cds_integrator | first OTA (gain-boosted folded cascode, LVT PMOS input, switched-capacitor CMFB), C1, C1L, CR, CT and its dummy, C2, C3, input, trim, virtual-ground and reset switches |
-| integrator2 | second OTA of the same topology, CS2, CR2, CI2, switches |
+| cds_integrator | first OTA (gain-boosted folded cascode, LVT PMOS input, switched-capacitor CMFB), C1, C1L, CR, CT and its dummy, C2, C3, input, trim, virtual-ground and reset switches; drawn |
+| integrator2 | second OTA (folded cascode without boosters, switched-capacitor CMFB), CS2, CR2, CI2, switches |
 | ref_switches | reference plates of one integrator, at VREFP, VREFN or VCM |
 | comparator | StrongARM latch and NOR SR latch |
 | clock_gen | non-overlapping phases, early and delayed copies, separate S3, S4 and S5 drives, reset latch, comparator clock |
-| trim_dac | 64-segment res_high_po string with a tree of LVT transmission gates, 2 mV a code |
-| bias | mirrors of the 10 uA IBIAS input, and VCMX = 0.4 V |
+| trim_dac | 64-segment res_high_po string, a NAND2 predecoder and a tree of LVT PMOS switches, 2 mV a code |
+| bias | mirrors of the 10 uA IBIAS input, and VCMX = 0.4 V as a ratio of VCM |
 
 The top level, circuits/dogwatch_modulator.spice, has the ports VDD, VSS, CLK, INP, INN, VREFP,
-VREFN, VCM, IBIAS, LOWRANGE, CAL, RST, TRIM0 to TRIM5 and BIT.
+VREFN, VCM, IBIAS, LOWRANGE, CAL, RST, TRIM0 to TRIM5 and BIT. RST also resets the CMFB
+capacitors of both integrators, so their output common modes start settled.
+
+## Layout
+
+The first integrator is drawn by layout/cds_integrator.py, one klayout.db script, from the
+kit's own KLayout device cells. `make layout` writes build/gds/cds_integrator.gds. The cell is
+283.5 by 371.6 um (105,367 um2).
+
+![cds_integrator layout](doc/cds_integrator_layout.png)
+
+- The input pair stands in ABBA order with a dummy at each end, in its own well.
+- C1, C1L and CR of both halves share one common-centroid array, and C2 and C3 of both halves
+  another, each inside a ring of dummy units. CT sits beside its dummy.
+- Every group of devices has its guard ring, and every port is labelled on metal 4 in the top
+  cell.
+- The virtual grounds, the plates that S3 and S5 join to them and the floating plates of C1L
+  have VSS shield tracks.
+
+signoff/cds_integrator.toml checks the cell with the kit's KLayout DRC deck and Magic's full
+rules, matches it in netgen and simulates its extracted netlist. `make lvs-klayout` runs the
+kit's KLayout LVS deck and fails on any mismatch or missing report. CI runs both. Every bench of
+signoff/dogwatch.toml simulates the extracted netlist (capacitance only), which holds 210
+MOSFETs against the schematic's 130 instances. The picture is drawn from the GDS by
+layout/render.py.
 
 ## Results
 
-All figures come from the schematic, since no layout is drawn yet, simulated with ngspice 45 at
-the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C). "Worst" is the
-worst corner or sample. The source column names the run.
+The first integrator is simulated as extracted from its layout (capacitance only) in every
+bench, and every other block as its schematic, with ngspice 45 at the corners tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). "Worst" is the
+worst corner or sample. The run column names the bench, and the source column the run.
 
-- CI: `signoff run` in a clean clone of this tree, as .ci/run makes it.
-- earlier full run: `signoff run` of the tree before the comparator time-step guides and the
-  reworked CAL bench, whose benches for these rows did not change.
-- sim: `signoff sim` of one bench at each corner.
+- CI: the clean-clone .ci/run of this tree made before its records were written (README,
+  design notes, signoff/pending).
+- sim: `signoff sim` of one bench of this tree at each corner.
 
 | row | limit | worst figure | run | source |
 |---|---|---|---|---|
-| offset_pretrim, 3 sigma over 16 mismatch samples | 1.5 mV | 0.76 mV | offset, ff_hot | CI |
-| charge_gain_cp, change from 0 to 20 pF at X | 0.3 % | 0.13 % | charge_gain, ff_hot | CI |
-| phase_margin_cp20 | 55 deg | 88.8 deg | loop, ff_hot | CI |
-| phase_margin_bare, transfer and hold networks | 45 deg | 50.2 deg | loop, tt, hold network | CI |
-| cm_phase_margin | 45 deg | 60.7 deg | loop, ff_hot | CI |
-| phase_margin_second | 45 deg | 84.9 deg | loop2, ff_hot | CI |
-| cm_phase_margin_second | 45 deg | 80.3 deg | loop2, ff_hot | CI |
-| bitstream_mean at half scale, both ranges | 1 % FS | 0.78 % FS (one count) | modulator, every corner | CI |
-| dc_tracking at -3/4, 0 and +1/4 FS, both ranges | 1 % FS | 1.56 % FS, missed at +1/4 FS in the high range | tracking, tt | earlier full run |
-| startup | 50 us | 26.3 us | startup, ff_hot | CI |
-| power at 1.8 V, 27 C | 2.5 mW | 0.97 mW | tracking, tt | earlier full run |
-| clock_gap_p1_p2 (R2, R5) | 3 ns | 5.66 ns | clock_gen, ff_hot | earlier full run |
-| clock_gap_s3_s5 | 3 ns | 8.54 ns | clock_gen, ff_hot | earlier full run |
-| clock_gap_s4_s5 | 3 ns | 5.62 ns | clock_gen, ff_hot | earlier full run |
-| clock_gap_p1r_p2 | 3 ns | 5.66 ns | clock_gen, ff_hot | earlier full run |
-| trim_monotonic, all 64 codes | rising | rising, steps 1.996 to 2.010 mV | trim_taps, every corner | sim at each corner |
-| trim_step, input-referred | 85 to 115 uV | 92.6 uV (ff_hot) to 108.5 uV (ss_cold) | trim | CI |
-| cal_input_shift, pins at plus or minus 0.2 V in CAL (R15) | 15 uV | 0.04 uV | calshift, ff_hot, 4 samples a corner | CI |
+| bitstream_mean at half scale, both ranges | 1 % FS | 0 % FS | modulator, every corner | CI |
+| wrong_decisions, half-scale and tracking runs | 0 | 0 | modulator, tracking | CI |
+| dc_tracking at -3/4, 0 and +1/4 FS, both ranges | 1 % FS | 0.78 % FS (one count) | tracking, tt | CI |
+| power at 1.8 V, 27 C | 2.5 mW | 0.82 mW | tracking, tt | CI |
+| startup | 50 us | no figure, missed | startup, every corner | CI |
+| offset_pretrim, 3 sigma over 16 mismatch samples | 1.5 mV | 0.47 mV | offset, ff_hot | CI |
+| offset_cm_settled | 10 mV | 4.4 mV | offset | CI |
+| charge_gain_cp, change from 0 to 20 pF at X | 0.3 % | 0.37 %, missed | charge_gain, ff_hot | sim |
+| charge_gain_cm_settled | 10 mV | 51 mV, missed | charge_gain, ff_hot | sim |
+| phase_margin_cp20 | 55 deg | 89.0 deg | loop, ff_hot | CI |
+| phase_margin_bare, transfer and hold networks | 45 deg | 73.1 deg | loop, ss_cold | CI |
+| cm_phase_margin | 45 deg | 72.7 deg | loop | CI |
+| booster_margin_first, every booster loop | 45 deg | 67.6 deg | loop, ff_hot | CI |
+| phase_margin_second | 45 deg | 90.3 deg | loop2 | CI |
+| cm_phase_margin_second | 45 deg | 85.0 deg | loop2 | CI |
+| clock_gap_p1_p2, s3_s5, s4_s5, p1r_p2 (R2, R5) | 3 ns | 5.62 ns | clock_gen, ff_hot | CI |
+| trim_monotonic, 8 mismatch samples a corner | rising | rising | trim_taps | CI |
+| trim_step, input-referred | 85 to 115 uV | 94.2 uV (ff_hot) to 104.2 uV (ss_cold) | trim | sim |
+| cal_input_shift, 4 samples a corner (R15) | 15 uV | 0.98 uV | calshift | CI |
+| comparator_offset, 3 sigma over 16 samples | 20 mV | 9.3 mV | comparator, tt | sim |
+| comparator_decision, 1 mV | 5 ns | 0.87 ns | comparator, ss_cold | sim |
+| bit_delay after CLK rising (R21) | 10 ns | 7.9 ns | comparator, ss_cold | sim |
 
-The dc_tracking miss came from comparator decisions that ngspice got wrong (design notes,
-section "Comparator decisions in the whole modulator"). In the CI run after the fix the points
-at -3/4 FS gave 0 and 0.78 % FS, and the other four had not finished when these notes were
-written, so the row is still unconfirmed.
-The loop bench also prints the first OTA's DC gain, 92.0 dB at ff_hot to 101.6 dB at ss_cold,
-and its tail's source-drain voltage, 0.46 V at ss_cold (R13). The model rows, the calibration
-rows and the logic rows wait for their parts and stand in signoff/pending.
+The loop bench also prints the first OTA's DC gain, 93.5 dB at ff_hot to 102.3 dB at ss_cold.
+The drawn cell's own configuration, signoff/cds_integrator.toml, passed DRC, LVS, its planted
+layout fault and phase_margin_cp20 in CI. The model rows, the calibration rows and the logic
+rows wait for their parts and stand in signoff/pending.
 
 ## Use
 
@@ -101,17 +126,36 @@ code is in dogwatch/ and its tests are in tests/.
 
 ## Simulation time
 
-A whole-modulator run of 293 cycles (RST, 32 settling cycles and 256 counted cycles) took
-1,540 s of one core at tt in the full `signoff run` of this tree, with seven other runs beside
-it on the 8-core machine: 5.3 CPU seconds a cycle. Twelve such runs (the bitstream_mean row at
-three corners in two ranges, and the tracking points) fill two waves of eight cores, and they
-are what sets the CI time, over 80 minutes on 8 cores against a target of 30. The
-offset row's 48 mismatch runs come next. Decks use ngspice's default truncation tolerance, because a
-looser one flipped comparator decisions (design notes, section "Comparator decisions under a
-loose time step").
+`make cycle-time` runs one whole-modulator run at tt (293.5 cycles from RST, high range) with
+`signoff sim` on one core and prints its CPU seconds a cycle. With the extracted first
+integrator such a run took 921 CPU seconds, 3.1 s a cycle, with at most three other
+simulations on the 8-core machine beside it. The same run on the schematic took 2.7 s a cycle
+with about five beside it, against 5.3 s a cycle for the first landing's tree and about 8 s under
+CI's full load. The saving came from the design: a trim decoder of 122 in place of 264 MOSFETs
+(about a third of the CPU time), plain cascodes in the second OTA (a seventh), and ngspice's
+bypass option in the whole-modulator decks, judged by the wrong_decisions rows, which held at 0
+in every run.
+
+The clean-clone .ci/run of this tree ran for about 85 minutes on 8 cores, over the 60 minute
+target. The twelve whole-modulator runs cost most of it, about 28 minutes each under full load
+with the extracted core, in two waves of eight cores. The offset row's 48 mismatch runs come
+next, then the comparator offset's 48 and the CAL row's 12 runs of two transients each.
 
 ## Open items
 
 Everything not yet met or not yet built stands in signoff/pending with its reason, and CI prints
-that list. The real-number model, the calibration logic with its flow, and the layout of the
-first integrator are not built yet.
+that list.
+
+- On the extracted core the charge-gain change reads 0.37 % at ff_hot, over the 0.3 % row, and
+  the charge-gain bench's output common modes move with the differential output by some 3 mV a
+  cycle. The charge-gain change does not come from settling, and what in the drawing causes
+  either is not found yet (design notes, section "Charge gain and common mode on the extracted
+  core").
+- The startup row gives no figure with the extracted first integrator. After the supply ramp
+  the second integrator's output common mode swings between 0.88 and 1.01 V with the states and
+  never stays within 50 mV of VCM in the 70 us run (design notes, section "Start-up common
+  mode").
+- The real-number model, the calibration logic with its flow, the d_cosim run, the second
+  circuit fault and the logic fault are not built yet.
+- The crossings in doc/crossings.rst were run before the last changes to the bias block, the
+  comparator and the first integrator, and have not been run again.
