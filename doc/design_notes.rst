@@ -195,7 +195,9 @@ Start-up common mode
 The first clean-clone run with the extracted first integrator gave no start-up figure at any
 corner. After the supply ramp the first integrator's output common mode came within 50 mV of
 VCM for good at 21 us (tt), 31 us (ss_cold) and 56 us (ff_hot), but the second integrator's
-never did in the 70 us run: after 40 us it swung between 0.88 and 1.01 V with the modulator's
-states and ended 25 to 56 mV above VCM. The first landing's tree settled in 26 us. Since then the
+did so only in the last half microsecond of the 70 us run at tt and ss_cold, and not at all at
+ff_hot: after 40 us it swung between 0.88 and 1.01 V with the modulator's states. The start-up
+post now prints no settle_us in such a run, in place of stopping with an error, so the row
+stands as unmeasured. The first landing's tree settled in 26 us. Since then the
 second OTA lost its boosters, the first integrator was drawn and its compensation changed, and
 which of these moves the second integrator's common mode has not been found yet.

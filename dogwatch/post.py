@@ -185,16 +185,24 @@ def startup():
     data = run_file("startup.txt")
     time = data["time"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    # A common mode still outside the tolerance at the end, or settled too late to leave two
+    # cycles, gives no settle_us, so the row fails as unmeasured.
+    ends = [abs(data[name][-1] - VCM) for name in ("cm1", "cm2")]
+    if max(ends) > CM_TOLERANCE:
+        report("cm_end_error_mv", 1e3 * max(ends))
+        return
     settled = max(measure.settle_time(time, data[name], VCM, CM_TOLERANCE, RAMP_END)
                   for name in ("cm1", "cm2"))
+    report("cm_settle_us", 1e6 * (settled - RAMP_END))
     first = int(np.ceil((settled - BIT_PHASE) / PERIOD))
     cycles = int((time[-1] - BIT_PHASE) / PERIOD) - first
+    if cycles < 2:
+        return
     bits = measure.bitstream(time, data["v(bit)"], PERIOD, first, cycles, BIT_PHASE, vdd / 2)
     toggles = np.nonzero(bits[1:] != bits[:-1])[0]
     if toggles.size == 0:
         raise ValueError("the bitstream never toggles after the common modes settle")
     toggled = (first + toggles[0] + 1) * PERIOD + BIT_PHASE
-    report("cm_settle_us", 1e6 * (settled - RAMP_END))
     report("settle_us", 1e6 * (toggled - RAMP_END))
 
 

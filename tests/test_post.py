@@ -314,6 +314,26 @@ def test_startup_waits_for_the_toggle(run_dir, capsys):
     assert values["cm_settle_us"] < values["settle_us"]
 
 
+def test_startup_common_mode_outside_at_the_end(run_dir, capsys):
+    record = startup_record(settle=15e-6, toggle_from=30e-6)
+    record["cm2"] = np.full_like(record["time"], 0.96)
+    write(run_dir, "startup.txt", record)
+    post.startup()
+    values = figures(capsys)
+    assert "settle_us" not in values
+    assert values["cm_end_error_mv"] == pytest.approx(60.0)
+
+
+def test_startup_settled_too_late_gives_no_figure(run_dir, capsys):
+    record = startup_record(settle=15e-6, toggle_from=30e-6)
+    record["cm2"] = np.where(record["time"] < 69.5e-6, 1.0, 0.9)
+    write(run_dir, "startup.txt", record)
+    post.startup()
+    values = figures(capsys)
+    assert "settle_us" not in values
+    assert values["cm_settle_us"] == pytest.approx(59.5, abs=0.02)
+
+
 def test_startup_never_toggles_fails(run_dir):
     write(run_dir, "startup.txt", startup_record(settle=15e-6, toggle_from=80e-6))
     with pytest.raises(ValueError):
