@@ -72,9 +72,10 @@ bench, and every other block as its schematic, with ngspice 45 at the corners tt
 ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). "Worst" is the
 worst corner or sample. The run column names the bench, and the source column the run.
 
-- CI: the clean-clone .ci/run of this tree made before its records were written (README,
-  design notes, signoff/pending).
-- sim: `signoff sim` of one bench of this tree at each corner.
+- CI: the clean-clone .ci/run of commit 100b6e5 with an empty HOME. It ended SIGNOFF FAIL on one
+  item, startup, whose post stopped with an error and which was not yet in signoff/pending.
+  Since then that row stands in pending and the post prints no figure in place of the error.
+  No second clean-clone run was made.
 
 | row | limit | worst figure | run | source |
 |---|---|---|---|---|
@@ -83,10 +84,10 @@ worst corner or sample. The run column names the bench, and the source column th
 | dc_tracking at -3/4, 0 and +1/4 FS, both ranges | 1 % FS | 0.78 % FS (one count) | tracking, tt | CI |
 | power at 1.8 V, 27 C | 2.5 mW | 0.82 mW | tracking, tt | CI |
 | startup | 50 us | no figure, missed | startup, every corner | CI |
-| offset_pretrim, 3 sigma over 16 mismatch samples | 1.5 mV | 0.47 mV | offset, ff_hot | CI |
+| offset_pretrim, 3 sigma over 16 mismatch samples | 1.5 mV | 0.79 mV | offset, ff_hot | CI |
 | offset_cm_settled | 10 mV | 4.4 mV | offset | CI |
-| charge_gain_cp, change from 0 to 20 pF at X | 0.3 % | 0.37 %, missed | charge_gain, ff_hot | sim |
-| charge_gain_cm_settled | 10 mV | 51 mV, missed | charge_gain, ff_hot | sim |
+| charge_gain_cp, change from 0 to 20 pF at X | 0.3 % | 0.37 %, missed | charge_gain, ff_hot | CI |
+| charge_gain_cm_settled | 10 mV | 51 mV, missed | charge_gain, ff_hot | CI |
 | phase_margin_cp20 | 55 deg | 89.0 deg | loop, ff_hot | CI |
 | phase_margin_bare, transfer and hold networks | 45 deg | 73.1 deg | loop, ss_cold | CI |
 | cm_phase_margin | 45 deg | 72.7 deg | loop | CI |
@@ -95,15 +96,17 @@ worst corner or sample. The run column names the bench, and the source column th
 | cm_phase_margin_second | 45 deg | 85.0 deg | loop2 | CI |
 | clock_gap_p1_p2, s3_s5, s4_s5, p1r_p2 (R2, R5) | 3 ns | 5.62 ns | clock_gen, ff_hot | CI |
 | trim_monotonic, 8 mismatch samples a corner | rising | rising | trim_taps | CI |
-| trim_step, input-referred | 85 to 115 uV | 94.2 uV (ff_hot) to 104.2 uV (ss_cold) | trim | sim |
-| cal_input_shift, 4 samples a corner (R15) | 15 uV | 0.98 uV | calshift | CI |
-| comparator_offset, 3 sigma over 16 samples | 20 mV | 9.3 mV | comparator, tt | sim |
-| comparator_decision, 1 mV | 5 ns | 0.87 ns | comparator, ss_cold | sim |
-| bit_delay after CLK rising (R21) | 10 ns | 7.9 ns | comparator, ss_cold | sim |
+| trim_step, input-referred | 85 to 115 uV | 94.2 uV (ff_hot) to 104.2 uV (ss_cold) | trim | CI |
+| cal_input_shift, 4 samples a corner (R15) | 15 uV | 0.98 uV | calshift, tt | CI |
+| comparator_offset, 3 sigma over 16 samples | 20 mV | 9.4 mV | comparator, ss_cold | CI |
+| comparator_decision, 1 mV | 5 ns | 0.87 ns | comparator, ss_cold | CI |
+| bit_delay after CLK rising (R21) | 10 ns | 7.9 ns | comparator, ss_cold | CI |
+| bias currents and VCMX | design value within 15 %, 0.35 to 0.45 V | 6 % off, 0.3999 V | bias | CI |
 
 The loop bench also prints the first OTA's DC gain, 93.5 dB at ff_hot to 102.3 dB at ss_cold.
 The drawn cell's own configuration, signoff/cds_integrator.toml, passed DRC, LVS, its planted
-layout fault and phase_margin_cp20 in CI. The model rows, the calibration rows and the logic
+layout fault and phase_margin_cp20 in CI, and signoff/passives.toml passed its three rows at
+the crossings of transistor and passive corners (hold margin, booster margin, VCMX). The model rows, the calibration rows and the logic
 rows wait for their parts and stand in signoff/pending.
 
 ## Use
@@ -136,8 +139,7 @@ CI's full load. The saving came from the design: a trim decoder of 122 in place 
 bypass option in the whole-modulator decks, judged by the wrong_decisions rows, which held at 0
 in every run.
 
-The clean-clone .ci/run of this tree ran for about 85 minutes on 8 cores, over the 60 minute
-target. The twelve whole-modulator runs cost most of it, about 28 minutes each under full load
+The clean-clone .ci/run took 80 minutes on 8 cores, over the 60 minute target. The twelve whole-modulator runs cost most of it, about 28 minutes each under full load
 with the extracted core, in two waves of eight cores. The offset row's 48 mismatch runs come
 next, then the comparator offset's 48 and the CAL row's 12 runs of two transients each.
 
