@@ -101,7 +101,7 @@ worst corner or sample. The run column names the bench, and the source column th
 | comparator_offset, 3 sigma over 16 samples | 20 mV | 9.4 mV | comparator, ss_cold | CI |
 | comparator_decision, 1 mV | 5 ns | 0.87 ns | comparator, ss_cold | CI |
 | bit_delay after CLK rising (R21) | 10 ns | 7.9 ns | comparator, ss_cold | CI |
-| bias currents and VCMX | design value within 15 %, 0.35 to 0.45 V | 6 % off, 0.3999 V | bias | CI |
+| bias currents and VCMX | design value within 15 %, 0.35 to 0.45 V | 9 % off (ibn2, ff_hot), 0.3999 V | bias | CI |
 
 The loop bench also prints the first OTA's DC gain, 93.5 dB at ff_hot to 102.3 dB at ss_cold.
 The drawn cell's own configuration, signoff/cds_integrator.toml, passed DRC, LVS, its planted
