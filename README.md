@@ -75,7 +75,9 @@ worst corner or sample. The run column names the bench, and the source column th
 - CI: the clean-clone .ci/run of commit 100b6e5 with an empty HOME. It ended SIGNOFF FAIL on one
   item, startup, whose post stopped with an error and which was not yet in signoff/pending.
   Since then that row stands in pending and the post prints no figure in place of the error.
-  No second clean-clone run was made.
+  A second clean-clone run, of the tree that holds these notes, passed its unit tests, the
+  layout build, KLayout LVS and signoff/cds_integrator.toml, and was still in
+  signoff/dogwatch.toml when these notes were written.
 
 | row | limit | worst figure | run | source |
 |---|---|---|---|---|
