@@ -434,12 +434,16 @@ SENSITIVE = ("XP", "XN", "PP", "PN", "RP", "RN", "ALP", "ALN")
 # The outputs and feedback plates keep an empty track either side too, since a coupling
 # between the two halves loads the OTA twice in the differential mode.
 SPACED = ("OUTP", "OUTN", "FBP", "FBN")
+# The CMFB control node and the plates of its switched capacitors get a VSS shield either side
+# and a trunk between VSS trunks. Unshielded, the CSBP track ran 54 fF beside CSTN, an extra
+# sensing capacitor on one side that turned a sixth of the differential output into common mode.
+SHIELDED = ("CMFB", "xota_CSBN", "xota_CSBP", "xota_CSTN", "xota_CSTP")
 
 
 def track_slots(nets):
     slots = 0
     for net in sorted(nets):
-        gap = PITCH if net in SENSITIVE + SPACED else 0
+        gap = PITCH if net in SENSITIVE + SPACED + SHIELDED else 0
         yield net, slots + gap
         slots += PITCH + 2 * gap
 
@@ -479,9 +483,12 @@ for net, _, _ in tracks:
     track_count[net] = track_count.get(net, 0) + 1
 trunk_nets = sorted(net for net in track_count if track_count[net] > 1 or net in PORTS)
 trunk_nets += [net for net in PORTS if net not in trunk_nets]
-trunk_nets = [net for net in trunk_nets if net not in SENSITIVE + SPACED + ("VSS",)]
+shielded_trunks = [net for net in SHIELDED if net in trunk_nets]
+trunk_nets = [net for net in trunk_nets if net not in SENSITIVE + SPACED + SHIELDED + ("VSS",)]
 for net in SPACED:
     trunk_nets += ["", net]
+for net in shielded_trunks:
+    trunk_nets += ["VSS", net]
 for net in ("ALN", "PN", "RN", "XN", "XP", "RP", "PP", "ALP"):
     trunk_nets += ["VSS", net]
 trunk_nets.append("VSS")
@@ -507,7 +514,7 @@ for net, ty, points in tracks:
 # A VSS track runs either side of each of those tracks, over its whole length.
 shields = []
 for net, ty, points in tracks:
-    if net in SENSITIVE:
+    if net in SENSITIVE + SHIELDED:
         right = max(px for px, _ in points)
         shields += [("VSS", ty - PITCH, [(right, None)]), ("VSS", ty + PITCH, [(right, None)])]
 tracks += shields
