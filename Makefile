@@ -25,11 +25,14 @@ modulator: setup
 	signoff sim signoff/dogwatch.toml tracking --corner tt
 
 # CPU seconds a cycle of one whole-modulator run at tt, 293.5 cycles from RST. Run it on an idle
-# machine.
+# machine. signoff sim exits 1 while a row of the bench is unmeasured (model_agreement until the
+# model exists), so the run is judged by its bitstream figure instead.
 cycle-time: setup
-	$(PYTHON) -c "import resource, subprocess; \
-	subprocess.run(['signoff', 'sim', 'signoff/dogwatch.toml', 'modulator', '--corner', 'tt', \
-	'--at', 'lowrange=0', '-j', '1', '--out', 'build/cycle-time'], check=True); \
+	$(PYTHON) -c "import resource, subprocess, sys; \
+	run = subprocess.run(['signoff', 'sim', 'signoff/dogwatch.toml', 'modulator', '--corner', 'tt', \
+	'--at', 'lowrange=0', '-j', '1', '--out', 'build/cycle-time'], capture_output=True, text=True); \
+	print(run.stdout + run.stderr, end=''); \
+	'mean_error_pct=' in run.stdout or sys.exit('the modulator run printed no bitstream figure'); \
 	usage = resource.getrusage(resource.RUSAGE_CHILDREN); \
 	print(f'cpu_s_per_cycle = {(usage.ru_utime + usage.ru_stime) / 293.5:.2f}')"
 

@@ -40,12 +40,14 @@ XCGN CGN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCGP CGP VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * SWITCHED-CAPACITOR CMFB
-* 7x7 MIM, 0.1 pF per side
-XCCP CMFB SENSEP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCCN CMFB SENSEN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* 3.4x3.4 MIM, 25 fF per side, refreshed in P1 and shared in P2
-XCSP CSTP CSBP sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCSN CSTN CSBN sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+* 12x12 MIM, 0.3 pF per side. The comparator's kick at each decision lifted the output common
+* mode by about 20 mV for the rest of P1, and with 0.1 pF the control node followed too little
+* to pull it back, so the common mode sat 60 mV above VCM at tt.
+XCCP CMFB SENSEP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCCN CMFB SENSEN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 5x5 MIM, 53 fF per side, refreshed in P1 and shared in P2
+XCSP CSTP CSBP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSN CSTN CSBN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * minimum LVT transmission gates
 XS1PN CSBP P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS1PP CSBP P1B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -70,13 +72,13 @@ CwOP OUTP VSS 20f
 * estimated wire load
 CwON OUTN VSS 20f
 * estimated wire load, CMFB MIM bottom plates
-CwCCP SENSEP VSS 5f
+CwCCP SENSEP VSS 15f
 * estimated wire load, CMFB MIM bottom plates
-CwCCN SENSEN VSS 5f
+CwCCN SENSEN VSS 15f
 * estimated wire load, CMFB MIM bottom plates
-CwCSP CSBP VSS 1.3f
+CwCSP CSBP VSS 2.7f
 * estimated wire load, CMFB MIM bottom plates
-CwCSN CSBN VSS 1.3f
+CwCSN CSBN VSS 2.7f
 * estimated wire load, compensation MIM bottom plates
 CwCB VDD VSS 20f
 .ends ota_second
