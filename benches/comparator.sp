@@ -74,7 +74,9 @@ Cbit bit 0 50f
 * so the offset and the hysteresis read to 0.16 mV, about the numerical floor at this reltol.
 * The last run decides 1 mV past each threshold, D rising at 1 us and falling at 2 us. Every
 * tran opens a new plot, so the searches keep their state in the constant plot and destroy
-* each trial's plot once it is read.
+* each trial's plot once it is read. Each trial sets the input by altering the two PWL sources;
+* alterparam would need a reset, which reads the kit's models again and took a quarter of the
+* run's CPU time.
 .control
 set num_threads=1
 save v(clk) v(ckc) v(d) v(bit)
@@ -84,11 +86,18 @@ let low = -40
 let high = 40
 let low_seen = 0
 let high_seen = 0
-alterparam prior_mv = -100
+let prior = -100
 repeat 8
   let trial = (low + high)/2
-  alterparam trial_mv = $&trial
-  reset
+  let next = trial
+  let pp = 0.9 + prior/2000
+  let pn = 0.9 - prior/2000
+  let tp = 0.9 + trial/2000
+  let tn = 0.9 - trial/2000
+  let np = 0.9 + next/2000
+  let nn = 0.9 - next/2000
+  alter @vinp_src[pwl] = [ 0 $&pp 0.5u $&pp 0.502u $&tp 1.5u $&tp 1.502u $&np ]
+  alter @vinn_src[pwl] = [ 0 $&pn 0.5u $&pn 0.502u $&tn 1.5u $&tn 1.502u $&nn ]
   tran 10n 1.05u
   meas tran d_prior find v(d) at=0.9u
   meas tran d_trial find v(d) at=1.04u
@@ -120,11 +129,18 @@ let low = after_low_mv - 2
 let high = after_low_mv + 2
 let low_seen = 0
 let high_seen = 0
-alterparam prior_mv = 100
+let prior = 100
 repeat 6
   let trial = (low + high)/2
-  alterparam trial_mv = $&trial
-  reset
+  let next = trial
+  let pp = 0.9 + prior/2000
+  let pn = 0.9 - prior/2000
+  let tp = 0.9 + trial/2000
+  let tn = 0.9 - trial/2000
+  let np = 0.9 + next/2000
+  let nn = 0.9 - next/2000
+  alter @vinp_src[pwl] = [ 0 $&pp 0.5u $&pp 0.502u $&tp 1.5u $&tp 1.502u $&np ]
+  alter @vinn_src[pwl] = [ 0 $&pn 0.5u $&pn 0.502u $&tn 1.5u $&tn 1.502u $&nn ]
   tran 10n 1.05u
   meas tran d_prior find v(d) at=0.9u
   meas tran d_trial find v(d) at=1.04u
@@ -154,10 +170,17 @@ let after_high_mv = (low + high)/2
 * 1 MV PAST EACH THRESHOLD
 let rising_mv = after_low_mv + 1
 let falling_mv = after_high_mv - 1
-alterparam prior_mv = -100
-alterparam trial_mv = $&rising_mv
-alterparam next_mv = $&falling_mv
-reset
+let prior = -100
+let trial = rising_mv
+let next = falling_mv
+let pp = 0.9 + prior/2000
+let pn = 0.9 - prior/2000
+let tp = 0.9 + trial/2000
+let tn = 0.9 - trial/2000
+let np = 0.9 + next/2000
+let nn = 0.9 - next/2000
+alter @vinp_src[pwl] = [ 0 $&pp 0.5u $&pp 0.502u $&tp 1.5u $&tp 1.502u $&np ]
+alter @vinn_src[pwl] = [ 0 $&pn 0.5u $&pn 0.502u $&tn 1.5u $&tn 1.502u $&nn ]
 tran 1n 2.05u
 meas tran d_prior find v(d) at=0.9u
 meas tran d_rising find v(d) at=1.9u

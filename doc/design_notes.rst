@@ -177,27 +177,81 @@ Charge gain and common mode on the extracted core
 On the extracted core the wiring slows the first OTA. Its unity-gain frequency in the transfer
 network fell from 64 to 36 MHz at tt, and the charge-gain change rose to 0.32 % at tt with the
 0.9 pF output compensation chosen on the schematic. Since the wiring also adds margin (the hold
-network reads 73 to 77 degrees extracted), the compensation is now 0.3 pF per output. That gives
-0.24 % at tt, 0.21 % at ss_cold and 0.37 % at ff_hot (charge_gain bench, extracted, window from cycle 14), so the row
-is still missed at ff_hot.
+network reads 73 to 77 degrees extracted), the compensation is now 0.3 pF per output.
 
-The same runs show the output common mode of each first integrator moving by about 3 mV a cycle
-with its differential ramp, up when the output ramps one way and down the other, so something
-in the drawing turns differential output into common mode. The common-mode error at the start
-of the charge-gain window is about 50 mV, against 3 mV on the schematic. One asymmetry stands
-out in the extracted netlist, 30 fF from the CMFB control node to FBN against 9 fF to FBP. By
-itself that would move the common mode by about 3 % of the differential output, a fifth of
-what the runs show, so the cause is not found yet.
+That still left the charge-gain change at 0.37 % at ff_hot, and each first integrator's output
+common mode moving by about 3 mV a cycle with its differential ramp, so that the common-mode
+error at the start of the charge-gain window was about 50 mV against 3 mV on the schematic.
+One first integrator alone, ramping for 20 cycles at tt, showed a common mode that moved by 17 %
+of the differential output. Dropping groups of couplings from a copy of the extracted netlist
+found the cause: with every coupling of the CMFB control node dropped the slope stayed at 17 %,
+with those of the switched-capacitor plates CSTP, CSTN, CSBP and CSBN dropped it fell to the 5 %
+of the plain settling after the reset. Those four nets ran on adjacent channel tracks in name
+order across the cell, and CSBP coupled 54 fF to CSTN. During P2 that is a second sensing
+capacitor from OUTP to the control node, as large as CSP itself and with no partner on the
+other side, so the CMFB regulated a weighted mean that counted OUTP twice.
+
+The CMFB control node and the four plates now have a VSS shield track on either side and their
+trunks run between VSS trunks. The largest coupling left on the plates is 4.7 fF, between the
+two plates of one capacitor, and the slope in the same run is 3.7 %. The charge-gain bench then
+reads a change of 0.059 % at tt, 0.032 % at ss_cold and 0.158 % at ff_hot, and a common-mode
+error of 4.0, 8.5 and 3.5 mV at the start of its window (charge_gain bench, extracted, one run
+at each corner). Before the fix a run with a 2 us clock at ff_hot read 0.297 % against 0.368 %,
+so part of the old change was slow settling of an OTA whose output common mode sat 30 to 75 mV
+above VCM.
 
 Start-up common mode
 --------------------
 
 The first clean-clone run with the extracted first integrator gave no start-up figure at any
-corner. After the supply ramp the first integrator's output common mode came within 50 mV of
-VCM for good at 21 us (tt), 31 us (ss_cold) and 56 us (ff_hot), but the second integrator's
-did so only in the last half microsecond of the 70 us run at tt and ss_cold, and not at all at
-ff_hot: after 40 us it swung between 0.88 and 1.01 V with the modulator's states. The start-up
-post now prints no settle_us in such a run, in place of stopping with an error, so the row
-stands as unmeasured. The first landing's tree settled in 26 us. Since then the
-second OTA lost its boosters, the first integrator was drawn and its compensation changed, and
-which of these moves the second integrator's common mode has not been found yet.
+corner, because the second integrator's output common mode stayed 50 to 110 mV above VCM.
+Runs at tt with more nodes saved showed why. Alone, with its inputs at VCM, the second
+integrator settles 10 mV above VCM, which is its CMFB control voltage less VBN2. In the
+modulator it sat 62 mV above, and with the comparator replaced by ideal sources that toggle D
+it sat 22 mV above. In one run each decision lifted OUT2's common mode by about 20 mV
+within 12 ns of the clock edge, and with 0.1 pF from each output to the control node, against
+about 0.5 pF of gate on it, the CMFB pulled too little of that back before P2.
+
+Each was one start-up run at tt with the extracted first integrator, reading the second
+integrator's output common mode late in P1 after 60 us and the time after the ramp from which
+both common modes stay within 50 mV of VCM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Second integrator
+     - Common mode
+     - Within 50 mV after
+   * - As built, CSP 25 fF, CC 0.1 pF
+     - 0.961 V
+     - 59.5 us
+   * - CSP 53 fF
+     - 0.953 V
+     - 59.5 us
+   * - Comparator pair halved to 4/0.3
+     - 0.953 V
+     - 59.5 us
+   * - All 28 sink units on the CMFB
+     - 0.968 V
+     - 60.0 us
+   * - CSP 53 fF, CC 0.3 pF
+     - 0.925 V
+     - 39.5 us
+   * - CSP 53 fF, CC 0.4 pF
+     - 0.921 V
+     - 36.5 us
+   * - CSP 53 fF, CC 0.3 pF, comparator pair 4/0.3
+     - 0.923 V
+     - 21.5 us
+
+The second integrator now has CC of 0.3 pF and CSP of 53 fF a side, which keeps its margins
+at 89.7 to 103.5 degrees and its common-mode margins at 80.8 to 84.5 degrees (loop2 bench,
+schematic). The comparator keeps its 8/0.3 pair. The 4/0.3 pair gave the best start-up in
+the table, but its offset row would need the comparator's mismatch runs again, which we have
+not made. The same start-up run at ss_cold and ff_hot still did not settle within the 70 us
+record. At ss_cold the first integrator's common mode sat 35 to 70 mV below VCM, and at ff_hot
+the second integrator's still reached 63 mV above it on some decisions. The first
+integrator's offset is its CMFB control voltage less VBN1. Our guess is that its PMOS sources,
+with about 0.25 V across them, deliver less than the bias diode's density predicts, which has
+not been checked. VBN1 also sets the PMOS booster tails, so moving it was not tried in this
+round, and the row stays in signoff/pending.

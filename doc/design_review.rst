@@ -163,8 +163,9 @@ A clean clone of the first landing was run with .ci/run, and its netlists, bench
        layout, model or flow. Twelve whole-modulator runs cost about 8 CPU seconds a cycle under
        load, half of it in the static trim DAC.
      - serious
-     - A leaner trim decoder, plain cascodes in the second OTA, and bypass in the
-       whole-modulator decks, judged by a count of decisions that disagree with OUT2.
+     - A leaner trim decoder, plain cascodes in the second OTA, bypass in the
+       whole-modulator decks and one evenly spaced time-step guide in place of eleven pulses,
+       judged by a count of decisions that disagree with OUT2.
      - wrong_decisions and wrong_decisions_tracking in every whole-modulator run; the README
        records the CPU seconds a cycle and the CI time. Built.
    * - L2
@@ -173,7 +174,7 @@ A clean clone of the first landing was run with .ci/run, and its netlists, bench
        mismatch that drift reads as offset.
      - serious
      - RST now also resets the CMFB capacitors of both integrators to their steady-state
-       charge, and the windows start at cycle 12.
+       charge, and the windows start at cycle 14.
      - offset_cm_settled, charge_gain_cm_settled, calshift_cm_settled and trim_cm_settled at
        every corner, each the common-mode error at the start of its bench's window. Built.
    * - L3
@@ -181,7 +182,7 @@ A clean clone of the first landing was run with .ci/run, and its netlists, bench
        extraction adds capacitance to the loop.
      - moderate
      - The margin must hold at every corner on the extracted core.
-     - loop (phase_margin_bare) on the extracted core. Waits for the layout.
+     - loop (phase_margin_bare) on the extracted core at every corner. Built.
    * - L4
      - The charge-gain change is set by settling, not by the OTA's gain (0.056 % at tt,
        0.129 % at ff_hot), and it climbs steeply with the capacitance on X, so extraction
@@ -189,8 +190,7 @@ A clean clone of the first landing was run with .ci/run, and its netlists, bench
      - moderate
      - The bench prints the OTA's virtual-ground error at the end of each phase and how far
        it still moves in the last 40 ns.
-     - charge_gain (charge_gain_cp) at every corner, on the schematic now and on the extracted
-       core once the layout exists.
+     - charge_gain (charge_gain_cp) at every corner on the extracted core. Built.
 
 Review of the remaining work
 ----------------------------

@@ -46,7 +46,7 @@ capacitors of both integrators, so their output common modes start settled.
 
 The first integrator is drawn by layout/cds_integrator.py, one klayout.db script, from the
 kit's own KLayout device cells. `make layout` writes build/gds/cds_integrator.gds. The cell is
-283.5 by 371.6 um (105,367 um2).
+287.0 by 394.0 um (113,097 um2).
 
 ![cds_integrator layout](doc/cds_integrator_layout.png)
 
@@ -55,8 +55,8 @@ kit's own KLayout device cells. `make layout` writes build/gds/cds_integrator.gd
   another, each inside a ring of dummy units. CT sits beside its dummy.
 - Every group of devices has its guard ring, and every port is labelled on metal 4 in the top
   cell.
-- The virtual grounds, the plates that S3 and S5 join to them and the floating plates of C1L
-  have VSS shield tracks.
+- The virtual grounds, the plates that S3 and S5 join to them, the floating plates of C1L, the
+  CMFB control node and the plates of the CMFB's switched capacitors have VSS shield tracks.
 
 signoff/cds_integrator.toml checks the cell with the kit's KLayout DRC deck and Magic's full
 rules, matches it in netgen and simulates its extracted netlist. `make lvs-klayout` runs the
