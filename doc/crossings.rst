@@ -56,57 +56,48 @@ slow_cold is the ss_cold corner of the sign-off configuration. It is run again s
 column comes from the same set of runs. Its comparator and bias figures equal those of the
 ss_cold runs of the same benches.
 
-Changes since this run
-----------------------
-
-The figures below come from one run of every crossing, made before these changes, and the
-crossings have not been run again since.
-
-- VCMX missed its 0.35 to 0.45 V row at four crossings, because it was 10 uA into a 40 kohm
-  res_high_po. It is now a 5:4 divider of equal res_high_po units from VCM, and reads 0.3999 V
-  at tt, ss_cold and ff_hot (bias bench, schematic).
-- The two passive crossings, where the hold-network margin came within a degree of its row,
-  stand in CI as the configuration signoff/passives.toml, with phase_margin_bare,
-  booster_margin_first and bias_vcmx on the extracted first integrator.
-- The comparator's input pair grew from 4/0.15 to 8/0.3 after comparator_offset read 24 mV at
-  3 sigma. It reads 9.3 mV at tt over 16 samples (comparator bench, schematic).
-- The first integrator is now drawn, every bench here simulates its extracted netlist, and its
-  output compensation fell from 0.6 to 0.3 pF a side, since the wiring slows its loop.
-
 How the figures were made
 -------------------------
 
 crossings/crossings.toml holds these corners, the benches of signoff/dogwatch.toml that are
-run here, and the sign-off rows whose figures have a limit. CI never reads it. ``make -j2
-crossings`` ran, for each bench and corner, ::
+run here, and the sign-off rows whose figures have a limit. Its first integrator has the same
+layout key as signoff/dogwatch.toml, so every bench here simulates the extracted core. CI
+never reads it. ``make -j4 crossings`` ran, for each bench and corner, ::
 
     signoff sim crossings/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH.CORNER
 
-two runs at a time, and gathered every figure and row verdict in build/crossings/figures.txt.
-The 48 runs took 1,531 s of wall time. The circuits and the existing benches were those of
-commit b69c7aa, with the comparator and bias benches added.
+four runs at a time, and gathered every figure and row verdict in build/crossings/figures.txt.
+The 48 runs took about 32 minutes of wall time. The longest was the trim bench at
+fast_cold_high_supply, whose first 6 us, run again alone, took 2.2 CPU minutes. The circuits
+and benches were those of commit d1cd71d. The tables below were printed from the run logs by
+``python3 crossings/tables.py``.
 
 Results
 -------
 
-Every row was met at every crossing except bias_vcmx, which missed at four.
+All 144 row verdicts were met: every row of every bench at every crossing.
 
-- VCMX is 10 uA from a VBP1 mirror into a 40 kohm res_high_po, so it follows the resistor's
-  corner and temperature. It read 0.459 V at slow_hot, 0.344 V at fast_cold_high_supply,
-  0.337 V at slow_low_passives and 0.468 V at fast_high_passives, against 0.35 to 0.45 V. The
-  mirror currents stayed within 6 % of design at every crossing.
-- The first integrator's rows still hold with these VCMX levels, since the loop and offset
-  benches include the bias block. The closest were phase_margin_bare at 45.9 deg (limit 45) and
-  booster_margin_first at 49.8 deg, both at slow_low_passives. The first OTA's DC gain fell to
-  90.3 dB at fast_hot_low_supply, at the 90 dB of the plan's gain budget, which has no row.
-- BIT followed CLK by 7.96 ns at worst (slow_cold), inside the 10 ns that the calibration
-  logic's bench allows, and the comparator decided 1 mV within 0.93 ns of CKC everywhere.
-- The clock gaps stayed at 5.87 ns or more, the trim DAC was monotonic with 1.98 to 2.03 mV
-  steps, and the trim step stayed between 92.6 and 108.5 uV.
+- VCMX, now a 5:4 divider from VCM, read 0.3999 to 0.4000 V at every crossing, where the
+  earlier mirror into one resistor missed at four.
+- The closest rows were booster_margin_first at 68.5 deg (slow_low_passives; 68.6 deg at
+  fast_hot_low_supply; limit 45) and phase_margin_bare at 73.1 deg (slow_cold). On the
+  extracted core both stand well clear of the 45.9 and 49.8 deg that the schematic gave at
+  slow_low_passives in the earlier crossing run. The first OTA's DC gain was lowest at
+  fast_hot_low_supply, 92.0 dB.
+- BIT followed CLK by 7.91 ns at worst (slow_cold), inside the 10 ns that the calibration
+  logic's bench allows, and the comparator decided 1 mV within 0.87 ns of CKC everywhere.
+- The clock gaps stayed at 5.88 ns or more, the trim DAC was monotonic with 1.98 to 2.03 mV
+  steps, and the trim step stayed between 93.5 and 107.7 uV.
+- The common-mode error at the start of the integrator windows was 8.4 mV at worst (trim,
+  slow_cold), against 10 mV.
+- The nominal offset of the extracted first integrator read 148 to 306 uV, and the trim bench's
+  offset at code 32 read 83 to 266 uV, where the schematic read within 23 uV. That is a
+  systematic offset of the drawing, well inside the 1.5 mV row and the trim's span of about
+  3 mV either way, and its cause has not been looked for.
 
 The comparator's thresholds came out at the bin of its first search nearest zero at every
-crossing, so its offset and hysteresis read 0.078 and 0.156 mV in magnitude, which is the
-resolution of that bench.
+crossing but fast_cold_high_supply, so its offset and hysteresis read 0.078 and 0.156 mV in
+magnitude, which is the resolution of that bench.
 
 Figures
 -------
@@ -120,20 +111,18 @@ Bias
 
 Each column was made by ``signoff sim crossings/crossings.toml bias --corner CORNER --out
 build/crossings/bias.CORNER`` with CORNER its crossing.
-Currents in uA, voltages in V. vrp1_drop_v and vrp2_drop_v are VDD less VRP1 and VRP2.
+Currents in uA, voltages in V. vrp1_drop_v is VDD less VRP1.
 
 ===========  ================  =======  =======  =======  =======  =======  =======
 figure       limit             SC       FHL      SH       FCH      SLP      FHP
 ===========  ================  =======  =======  =======  =======  =======  =======
 ibp1_ua      2.125 to 2.875    2.3531   2.4735   2.4543   2.5305   2.4867   2.5062
-ibn1_ua      2.125 to 2.875    2.4089   2.5571   2.5233   2.6006   2.5492   2.5831
+ibn1_ua      2.125 to 2.875    2.4089   2.557    2.5233   2.6006   2.5492   2.5831
 ibp2_ua      1.0625 to 1.4375  1.1891   1.2491   1.2396   1.2743   1.2537   1.2634
-ibn2_ua      1.0625 to 1.4375  1.228    1.3034   1.2857   1.322    1.2965   1.3145
-vcmx_v       0.35 to 0.45      0.4142   0.35829  0.45907  0.34406  0.33722  0.46785
+ibn2_ua      1.0625 to 1.4375  1.228    1.3034   1.2857   1.3219   1.2964   1.3144
+vcmx_v       0.35 to 0.45      0.39995  0.39993  0.39995  0.39993  0.39993  0.39995
 vrn1_v                         0.32861  0.29439  0.36423  0.28267  0.26744  0.38448
 vrp1_drop_v                    0.308    0.26368  0.32575  0.25851  0.24182  0.34461
-vrn2_v                         0.2252   0.20146  0.24934  0.19303  0.18278  0.26279
-vrp2_drop_v                    0.25225  0.21557  0.26652  0.2115   0.19769  0.28212
 ===========  ================  =======  =======  =======  =======  =======  =======
 
 Comparator
@@ -143,20 +132,20 @@ Each column was made by ``signoff sim crossings/crossings.toml comparator --corn
 build/crossings/comparator.CORNER`` with CORNER its crossing.
 Thresholds, offset and hysteresis in mV, times in ns.
 
-================  =========  =========  =========  =========  =========  =========  ========
-figure            limit      SC         FHL        SH         FCH        SLP        FHP
-================  =========  =========  =========  =========  =========  =========  ========
-after_low_mv                 -0.15625   -0.15625   -0.15625   -0.15625   -0.15625   0.15625
-after_high_mv                0          0          0          0          0          0
-offset_mv         -20 to 20  -0.078125  -0.078125  -0.078125  -0.078125  -0.078125  0.078125
-hysteresis_mv     -1 to 1    -0.15625   -0.15625   -0.15625   -0.15625   -0.15625   0.15625
-decision_rise_ns             0.924      0.464      0.747      0.352      0.659      0.392
-decision_fall_ns             0.804      0.407      0.648      0.312      0.583      0.35
-decision_ns       5 max      0.924      0.464      0.747      0.352      0.659      0.392
-bit_rise_ns                  7.955      4.519      7.099      3.589      4.674      5.645
-bit_fall_ns                  7.945      4.544      7.166      3.587      4.713      5.66
-bit_delay_ns      10 max     7.955      4.544      7.166      3.589      4.713      5.66
-================  =========  =========  =========  =========  =========  =========  ========
+================  =========  =========  ========  =========  =======  =========  =========
+figure            limit      SC         FHL       SH         FCH      SLP        FHP
+================  =========  =========  ========  =========  =======  =========  =========
+after_low_mv                 -0.15625   0.15625   -0.15625   0.15625  -0.15625   -0.15625
+after_high_mv                0          0         0          0.0625   0          0
+offset_mv         -20 to 20  -0.078125  0.078125  -0.078125  0.10938  -0.078125  -0.078125
+hysteresis_mv     -1 to 1    -0.15625   0.15625   -0.15625   0.09375  -0.15625   -0.15625
+decision_rise_ns             0.869      0.515     0.786      0.448    0.705      0.473
+decision_fall_ns             0.766      0.465     0.695      0.412    0.625      0.421
+decision_ns       5 max      0.869      0.515     0.786      0.448    0.705      0.473
+bit_rise_ns                  7.903      4.566     7.141      3.684    4.715      5.726
+bit_fall_ns                  7.906      4.599     7.21       3.685    4.753      5.73
+bit_delay_ns      10 max     7.906      4.599     7.21       3.685    4.753      5.73
+================  =========  =========  ========  =========  =======  =========  =========
 
 Clock generator
 ~~~~~~~~~~~~~~~
@@ -183,30 +172,30 @@ Each column was made by ``signoff sim crossings/crossings.toml loop --corner COR
 build/crossings/loop.CORNER`` with CORNER its crossing.
 Phase margins in deg, tail_vsd in V, dc_gain_db in dB.
 
-==============  ======  =======  =======  ======  ======  =======  =======
-figure          limit   SC       FHL      SH      FCH     SLP      FHP
-==============  ======  =======  =======  ======  ======  =======  =======
-tail_vsd                0.46449  0.88253  0.6163  1.0579  0.82448  0.86262
-pm_dm_t_deg             69.061   73.281   67.543  70.269  68.414   79.166
-pm_dm_h_deg             51.585   51.757   50.315  49.168  45.884   55.039
-pm_dm_c_deg             90.205   88.97    90.388  88.843  89.093   89.409
-pm_cm_t_deg             87.153   78.208   86.947  76.65   78.853   82.475
-pm_cm_h_deg             60.863   60.638   60.556  61.044  58.758   62.636
-pm_cm_c_deg             85.335   78.842   87.275  77.896  79.096   82.876
-pm_dm_tn_deg            62.608   55.751   56.571  53.462  53.043   56.105
-pm_dm_hn_deg            61.2     52.149   53.4    51.053  49.845   52.399
-pm_cm_tn_deg            64.511   61.542   61.479  60.558  60.091   61.18
-pm_cm_hn_deg            57.859   54.049   54.753  53.362  51.875   54.667
-pm_dm_tp_deg            73.589   69.839   72.891  67.157  68.49    71.313
-pm_dm_hp_deg            73.578   69.792   72.876  67.134  68.454   71.297
-pm_cm_tp_deg            74.093   70.781   73.376  67.982  69.457   71.827
-pm_cm_hp_deg            74.033   70.55    73.315  67.853  69.245   71.777
-dc_gain_db              101.55   90.313   98.184  100.57  96.801   100.11
-pm_cp20_deg     55 min  90.205   88.97    90.388  88.843  89.093   89.409
-pm_bare_deg     45 min  51.585   51.757   50.315  49.168  45.884   55.039
-cm_pm_deg       45 min  60.863   60.638   60.556  61.044  58.758   62.636
-booster_pm_deg  45 min  57.859   52.149   53.4    51.053  49.845   52.399
-==============  ======  =======  =======  ======  ======  =======  =======
+==============  ======  =======  =======  =======  ======  =======  =======
+figure          limit   SC       FHL      SH       FCH     SLP      FHP
+==============  ======  =======  =======  =======  ======  =======  =======
+tail_vsd                0.49913  0.86355  0.69162  1.0261  0.78429  0.94858
+pm_dm_t_deg             89.545   87.767   89.628   86.824  89.456   89.582
+pm_dm_h_deg             73.066   75.078   74.124   75.694  75.698   76.182
+pm_dm_c_deg             90.636   89.182   90.246   89.286  89.526   89.432
+pm_cm_t_deg             98.409   84.937   94.364   83.856  87.105   87.019
+pm_cm_h_deg             84.759   74.057   76.181   76.347  74.178   75.248
+pm_cm_c_deg             93.528   83.489   91.338   82.861  84.893   85.584
+pm_dm_tn_deg            78.248   73.655   75.463   73.427  73.916   73.365
+pm_dm_hn_deg            78.697   74.401   75.965   74.146  74.54    74.11
+pm_cm_tn_deg            75.002   69.686   71.872   69.506  69.735   69.63
+pm_cm_hn_deg            74.06    68.573   70.459   69.063  68.54    69.054
+pm_dm_tp_deg            72.675   72.18    72.37    69.581  70.626   71.201
+pm_dm_hp_deg            72.66    72.147   72.349   69.562  70.601   71.18
+pm_cm_tp_deg            72.968   71.456   72.572   68.799  70.005   71.245
+pm_cm_hp_deg            72.903   71.355   72.536   68.734  69.906   71.225
+dc_gain_db              102.28   92.017   98.447   101.69  98.139   100.41
+pm_cp20_deg     55 min  90.636   89.182   90.246   89.286  89.526   89.432
+pm_bare_deg     45 min  73.066   75.078   74.124   75.694  75.698   76.182
+cm_pm_deg       45 min  84.759   74.057   76.181   76.347  74.178   75.248
+booster_pm_deg  45 min  72.66    68.573   70.459   68.734  68.54    69.054
+==============  ======  =======  =======  =======  ======  =======  =======
 
 Second integrator loop
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -218,11 +207,11 @@ Phase margins in deg, dc_gain_db in dB.
 ===========  ======  ======  ======  ======  ======  ======  ======
 figure       limit   SC      FHL     SH      FCH     SLP     FHP
 ===========  ======  ======  ======  ======  ======  ======  ======
-pm_dm_t_deg          100.64  94.657  106.16  88.657  96.758  94.486
-pm_cm_t_deg          93.203  87.827  96.057  83.752  88.263  88.381
-dc_gain_db           57.38   55.153  56.513  57.459  57.962  56.649
-pm_deg       45 min  100.64  94.657  106.16  88.657  96.758  94.486
-cm_pm_deg    45 min  93.203  87.827  96.057  83.752  88.263  88.381
+pm_dm_t_deg          103.51  92.651  100.38  88.757  94.268  91.728
+pm_cm_t_deg          84.48   84.007  88.117  79.43   83.789  84.525
+dc_gain_db           57.37   55.239  56.465  57.511  58.015  56.587
+pm_deg       45 min  103.51  92.651  100.38  88.757  94.268  91.728
+cm_pm_deg    45 min  84.48   84.007  88.117  79.43   83.789  84.525
 ===========  ======  ======  ======  ======  ======  ======  ======
 
 Trim DAC taps
@@ -249,20 +238,20 @@ Each column was made by ``signoff sim crossings/crossings.toml trim --corner COR
 build/crossings/trim.CORNER`` with CORNER its crossing.
 Offsets and the step in uV, charges in fC, cm_error_mv in mV.
 
-================  =========  ==========  ===========  ===========  ==========  ===========  =========
-figure            limit      SC          FHL          SH           FCH         SLP          FHP
-================  =========  ==========  ===========  ===========  ==========  ===========  =========
-cm_error_mv       10 max     2.8662      1.7705       1.5094       3.5734      2.2906       1.505
-offset_code0_uv              -3472.4     -2963.2      -3420.5      -3008.2     -2989.5      -3446.5
-charge_code0_fc              -0.69448    -0.59265     -0.6841      -0.60165    -0.59789     -0.68931
-offset_code31_uv             -108.36     -92.906      -107.07      -91.22      -93.455      -107.49
-charge_code31_fc             -0.021673   -0.018581    -0.021414    -0.018244   -0.018691    -0.021498
-offset_code32_uv             0.18927     -0.28033     -0.16196     2.9026      -0.032084    0.2224
-charge_code32_fc             3.7855e-05  -5.6066e-05  -3.2392e-05  0.00058052  -6.4168e-06  4.448e-05
-offset_code63_uv             3365.8      2870.7       3314         2920        2896         3339.3
-charge_code63_fc             0.67316     0.57414      0.6628       0.584       0.5792       0.66787
-step_uv           85 to 115  108.54      92.602       106.9        94.099      93.42        107.71
-================  =========  ==========  ===========  ===========  ==========  ===========  =========
+================  =========  ========  ========  ========  ========  ========  ==========
+figure            limit      SC        FHL       SH        FCH       SLP       FHP
+================  =========  ========  ========  ========  ========  ========  ==========
+cm_error_mv       10 max     8.3597    3.6916    5.469     3.5038    5.4744    2.8298
+offset_code0_uv              -3015     -2761.5   -3091.5   -2780.2   -2720.8   -3341.7
+charge_code0_fc              -0.603    -0.55231  -0.6183   -0.55605  -0.54415  -0.66834
+offset_code31_uv             95.562    128.5     87.837    172.46    131.48    -21.097
+charge_code31_fc             0.019112  0.0257    0.017567  0.034492  0.026296  -0.0042194
+offset_code32_uv             177.19    214.63    178.83    265.88    213.47    82.901
+charge_code32_fc             0.035439  0.042926  0.035766  0.053176  0.042694  0.01658
+offset_code63_uv             3521.8    3158.9    3481.3    3257.8    3170.1    3441.2
+charge_code63_fc             0.70436   0.63178   0.69625   0.65156   0.63402   0.68825
+step_uv           85 to 115  103.76    93.975    104.33    95.841    93.506    107.67
+================  =========  ========  ========  ========  ========  ========  ==========
 
 First integrator offset
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -271,12 +260,12 @@ Each column was made by ``signoff sim crossings/crossings.toml offset --corner C
 build/crossings/offset.CORNER`` with CORNER its crossing.
 offset_uv in uV, cm_error_mv in mV.
 
-===========  =============  =========  ======  ======  ======  =======  =======
-figure       limit          SC         FHL     SH      FCH     SLP      FHP
-===========  =============  =========  ======  ======  ======  =======  =======
-cm_error_mv  10 max         3.5444     1.7235  1.7336  2.8184  3.9648   0.85853
-offset_uv    -1500 to 1500  -0.083689  3.2264  2.8751  2.0038  -22.777  -14.028
-===========  =============  =========  ======  ======  ======  =======  =======
+===========  =============  ======  ======  ======  ======  ======  ======
+figure       limit          SC      FHL     SH      FCH     SLP     FHP
+===========  =============  ======  ======  ======  ======  ======  ======
+cm_error_mv  10 max         6.8706  2.9887  4.7468  4.0852  4.7024  2.2654
+offset_uv    -1500 to 1500  253.68  251.14  208.72  305.59  220.39  148.31
+===========  =============  ======  ======  ======  ======  ======  ======
 
 What was not run
 ----------------
@@ -285,8 +274,3 @@ What was not run
   one nominal run of each is held to the same limit, which bounds only the systematic part.
 - The charge_gain, calshift, modulator, tracking and startup benches, which are not the
   shortest bench of their block.
-- The extracted first integrator. Every run here is the schematic, and the schematic of that
-  time still had its estimated wire loads.
-- The rows booster_margin_first, offset_cm_settled and trim_cm_settled were added to
-  crossings/crossings.toml after this run. Their figures above were compared with the limits by
-  hand, and all are met.

@@ -248,10 +248,30 @@ The second integrator now has CC of 0.3 pF and CSP of 53 fF a side, which keeps 
 at 89.7 to 103.5 degrees and its common-mode margins at 80.8 to 84.5 degrees (loop2 bench,
 schematic). The comparator keeps its 8/0.3 pair. The 4/0.3 pair gave the best start-up in
 the table, but its offset row would need the comparator's mismatch runs again, which we have
-not made. The same start-up run at ss_cold and ff_hot still did not settle within the 70 us
-record. At ss_cold the first integrator's common mode sat 35 to 70 mV below VCM, and at ff_hot
-the second integrator's still reached 63 mV above it on some decisions. The first
-integrator's offset is its CMFB control voltage less VBN1. Our guess is that its PMOS sources,
-with about 0.25 V across them, deliver less than the bias diode's density predicts, which has
-not been checked. VBN1 also sets the PMOS booster tails, so moving it was not tried in this
-round, and the row stays in signoff/pending.
+not made. In the clean-clone run of d1cd71d the start-up bench then read 38.3 us at tt,
+but at ss_cold and ff_hot both common modes came within 50 mV of VCM for good only 59.5 us
+after the ramp, too late in the 70 us record for a figure. In one run of the chosen variant
+at each of those corners, made before, the first integrator's common mode sat 35 to 70 mV
+below VCM at ss_cold, and at ff_hot the second integrator's still reached 63 mV above it on
+some decisions.
+
+Part of the first integrator's offset is static. With its outputs held at VCM, its inputs at
+0.4 V and the CMFB control node swept, the first OTA balances at 14.7 mV below VBN1 at tt,
+19.6 mV at ss_cold and 11.2 mV at ff_hot (a DC sweep of the schematic OTA), and its output
+common mode settles that far below VCM. Our guess is that its PMOS sources, with 0.25 to 0.31
+V across them, deliver less than the bias diode's density predicts, which has not been
+checked. VBN1 also sets the PMOS booster tails, so moving it was not tried in this round, and
+the row stays in signoff/pending.
+
+Evenly spaced time-step guide
+-----------------------------
+
+The eleven 0.1 ns guide pulses put 44 breakpoints into the first 12.4 ns of every cycle, and
+with them about 240 of the 370 time points of a whole-modulator cycle. One PWL source with a
+corner every 0.5 ns from 2 to 12 ns took 34 % less CPU time in a 30 us modulator run at tt
+made beside the pulsed one, with the same bits and no wrong decision. In the next full run, at
+ff_hot in the high range, one decision at 44 us went low with OUT2 at +8.3 mV, and the step
+across the CKC edge there was 0.12 ns. A corner every 0.25 ns saved 2 %, and dropping the
+pulses at 2, 11 and 12 ns, outside the CKC edges of the three corners (3.8 to 7.9 ns), saved 2
+to 10 % in 46 us runs at ff_hot and ss_cold. Neither was worth a new risk to the decisions, so
+the eleven pulses stay.

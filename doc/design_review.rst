@@ -163,9 +163,9 @@ A clean clone of the first landing was run with .ci/run, and its netlists, bench
        layout, model or flow. Twelve whole-modulator runs cost about 8 CPU seconds a cycle under
        load, half of it in the static trim DAC.
      - serious
-     - A leaner trim decoder, plain cascodes in the second OTA, bypass in the
-       whole-modulator decks and one evenly spaced time-step guide in place of eleven pulses,
-       judged by a count of decisions that disagree with OUT2.
+     - A leaner trim decoder, plain cascodes in the second OTA, and bypass in the
+       whole-modulator decks, judged by a count of decisions that disagree with OUT2. The
+       clean-clone CI still takes 67.5 minutes here, over its 60 minute target.
      - wrong_decisions and wrong_decisions_tracking in every whole-modulator run; the README
        records the CPU seconds a cycle and the CI time. Built.
    * - L2

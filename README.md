@@ -70,46 +70,49 @@ layout/render.py.
 The first integrator is simulated as extracted from its layout (capacitance only) in every
 bench, and every other block as its schematic, with ngspice 45 at the corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). "Worst" is the
-worst corner or sample. The run column names the bench, and the source column the run.
+worst corner or sample, and every figure below is from the clean-clone .ci/run of commit
+d1cd71d with an empty HOME, which ended green: signoff/cds_integrator.toml and
+signoff/passives.toml SIGNOFF PASS, signoff/dogwatch.toml SIGNOFF OPEN with only startup and
+the model, calibration and logic rows failing, all of them in signoff/pending.
 
-- CI: the clean-clone .ci/run of commit 100b6e5 with an empty HOME. It ended SIGNOFF FAIL on one
-  item, startup, whose post stopped with an error and which was not yet in signoff/pending.
-  Since then that row stands in pending and the post prints no figure in place of the error.
-  A second clean-clone run, of the tree that holds these notes, passed its unit tests, the
-  layout build, KLayout LVS and signoff/cds_integrator.toml, and was still in
-  signoff/dogwatch.toml when these notes were written.
+| row | limit | worst figure | bench |
+|---|---|---|---|
+| bitstream_mean at half scale, both ranges | 1 % FS | 0.78 % FS (one count) | modulator, tt |
+| wrong_decisions, half-scale and tracking runs | 0 | 0 in all 12 runs | modulator, tracking |
+| dc_tracking at -3/4, 0 and +1/4 FS, both ranges | 1 % FS | 0.78 % FS (one count) | tracking, tt |
+| power at 1.8 V, 27 C | 2.5 mW | 0.82 mW | tracking, tt |
+| startup | 50 us | 38.3 us at tt; no figure at ss_cold and ff_hot, missed | startup |
+| offset_pretrim, 3 sigma over 16 mismatch samples | 1.5 mV | 0.81 mV | offset, ff_hot |
+| offset_cm_settled | 10 mV | 8.4 mV | offset, ss_cold |
+| charge_gain_cp, change from 0 to 20 pF at X | 0.3 % | 0.158 % | charge_gain, ff_hot |
+| charge_gain_cm_settled | 10 mV | 8.5 mV | charge_gain, ss_cold |
+| phase_margin_cp20 | 55 deg | 89.0 deg | loop, ff_hot |
+| phase_margin_bare, transfer and hold networks | 45 deg | 73.1 deg | loop, ss_cold |
+| cm_phase_margin | 45 deg | 74.6 deg | loop, ff_hot |
+| booster_margin_first, every booster loop | 45 deg | 68.4 deg | loop, ff_hot |
+| phase_margin_second | 45 deg | 89.7 deg | loop2, ff_hot |
+| cm_phase_margin_second | 45 deg | 80.8 deg | loop2, ff_hot |
+| clock_gap_p1_p2, s3_s5, s4_s5, p1r_p2 (R2, R5) | 3 ns | 5.62 ns | clock_gen, ff_hot |
+| trim_monotonic, 8 mismatch samples a corner | rising | rising in all 24 | trim_taps |
+| trim_step, input-referred | 85 to 115 uV | 94.2 uV (ff_hot) to 103.8 uV | trim |
+| cal_input_shift, 4 samples a corner (R15) | 15 uV | 0.30 uV | calshift, ff_hot |
+| calshift_cm_settled and trim_cm_settled | 10 mV | 8.7 and 8.4 mV | calshift, trim, ss_cold |
+| comparator_offset, 3 sigma over 16 samples | 20 mV | 9.4 mV | comparator, ss_cold |
+| comparator_decision, 1 mV | 5 ns | 0.87 ns | comparator, ss_cold |
+| bit_delay after CLK rising (R21) | 10 ns | 7.9 ns | comparator, ss_cold |
+| bias currents | design value within 15 % | 9 % off (ibn2, ff_hot) | bias |
+| bias_vcmx | 0.35 to 0.45 V | 0.3999 V | bias |
 
-| row | limit | worst figure | run | source |
-|---|---|---|---|---|
-| bitstream_mean at half scale, both ranges | 1 % FS | 0 % FS | modulator, every corner | CI |
-| wrong_decisions, half-scale and tracking runs | 0 | 0 | modulator, tracking | CI |
-| dc_tracking at -3/4, 0 and +1/4 FS, both ranges | 1 % FS | 0.78 % FS (one count) | tracking, tt | CI |
-| power at 1.8 V, 27 C | 2.5 mW | 0.82 mW | tracking, tt | CI |
-| startup | 50 us | no figure, missed | startup, every corner | CI |
-| offset_pretrim, 3 sigma over 16 mismatch samples | 1.5 mV | 0.79 mV | offset, ff_hot | CI |
-| offset_cm_settled | 10 mV | 4.4 mV | offset | CI |
-| charge_gain_cp, change from 0 to 20 pF at X | 0.3 % | 0.37 %, missed | charge_gain, ff_hot | CI |
-| charge_gain_cm_settled | 10 mV | 51 mV, missed | charge_gain, ff_hot | CI |
-| phase_margin_cp20 | 55 deg | 89.0 deg | loop, ff_hot | CI |
-| phase_margin_bare, transfer and hold networks | 45 deg | 73.1 deg | loop, ss_cold | CI |
-| cm_phase_margin | 45 deg | 72.7 deg | loop | CI |
-| booster_margin_first, every booster loop | 45 deg | 67.6 deg | loop, ff_hot | CI |
-| phase_margin_second | 45 deg | 90.3 deg | loop2 | CI |
-| cm_phase_margin_second | 45 deg | 85.0 deg | loop2 | CI |
-| clock_gap_p1_p2, s3_s5, s4_s5, p1r_p2 (R2, R5) | 3 ns | 5.62 ns | clock_gen, ff_hot | CI |
-| trim_monotonic, 8 mismatch samples a corner | rising | rising | trim_taps | CI |
-| trim_step, input-referred | 85 to 115 uV | 94.2 uV (ff_hot) to 104.2 uV (ss_cold) | trim | CI |
-| cal_input_shift, 4 samples a corner (R15) | 15 uV | 0.98 uV | calshift, tt | CI |
-| comparator_offset, 3 sigma over 16 samples | 20 mV | 9.4 mV | comparator, ss_cold | CI |
-| comparator_decision, 1 mV | 5 ns | 0.87 ns | comparator, ss_cold | CI |
-| bit_delay after CLK rising (R21) | 10 ns | 7.9 ns | comparator, ss_cold | CI |
-| bias currents and VCMX | design value within 15 %, 0.35 to 0.45 V | 9 % off (ibn2, ff_hot), 0.3999 V | bias | CI |
+The same run's signoff/cds_integrator.toml passed KLayout and Magic DRC, netgen LVS, the planted
+layout fault and phase_margin_cp20 on the drawn core alone, and signoff/passives.toml passed
+its three rows at the crossings of transistor and passive corners (hold margin, booster margin,
+VCMX). The model rows, the calibration rows and the logic rows wait for their parts and stand
+in signoff/pending.
 
-The loop bench also prints the first OTA's DC gain, 93.5 dB at ff_hot to 102.3 dB at ss_cold.
-The drawn cell's own configuration, signoff/cds_integrator.toml, passed DRC, LVS, its planted
-layout fault and phase_margin_cp20 in CI, and signoff/passives.toml passed its three rows at
-the crossings of transistor and passive corners (hold margin, booster margin, VCMX). The model rows, the calibration rows and the logic
-rows wait for their parts and stand in signoff/pending.
+`make crossings`, outside CI, runs the shortest bench of each block once at six crossings of
+process, supply, temperature and passives that the specification's ranges allow. Its run of
+commit d1cd71d, on the extracted first integrator, met all 144 row verdicts; doc/crossings.rst
+holds every figure.
 
 ## Use
 
@@ -132,34 +135,49 @@ code is in dogwatch/ and its tests are in tests/.
 ## Simulation time
 
 `make cycle-time` runs one whole-modulator run at tt (293.5 cycles from RST, high range) with
-`signoff sim` on one core and prints its CPU seconds a cycle. With the extracted first
-integrator such a run took 921 CPU seconds, 3.1 s a cycle, with at most three other
-simulations on the 8-core machine beside it. The same run on the schematic took 2.7 s a cycle
-with about five beside it, against 5.3 s a cycle for the first landing's tree and about 8 s under
-CI's full load. The saving came from the design: a trim decoder of 122 in place of 264 MOSFETs
-(about a third of the CPU time), plain cascodes in the second OTA (a seventh), and ngspice's
-bypass option in the whole-modulator decks, judged by the wrong_decisions rows, which held at 0
-in every run.
+`signoff sim` on one core and prints its CPU seconds a cycle. Run alone on this 8-core machine
+with the extracted first integrator, it printed 2.50 s a cycle for commit 5e9ba1a and, three and
+a half hours later, 4.02 s a cycle for commit d1cd71d. The circuit did not cause the
+difference. A 30 us run of the 5e9ba1a netlist took 100 CPU seconds with five other
+simulations beside it shortly after the first measurement, and 116 CPU seconds after the
+second, beside a run of the d1cd71d netlist that took 112, so the machine itself ran slower by
+then. The first landing's tree took 5.3 s a cycle on the schematic. The saving came from the
+design: a trim decoder of 122 in place of 264 MOSFETs (about a third of the CPU time), plain
+cascodes in the second OTA (a seventh), and ngspice's bypass option in the whole-modulator
+decks, judged by the wrong_decisions rows, which held at 0 in every run.
 
-The clean-clone .ci/run took 80 minutes on 8 cores, over the 60 minute target. The twelve whole-modulator runs cost most of it, about 28 minutes each under full load
-with the extracted core, in two waves of eight cores. The offset row's 48 mismatch runs come
-next, then the comparator offset's 48 and the CAL row's 12 runs of two transients each.
+The clean-clone .ci/run of commit d1cd71d took 4,049 s (67.5 minutes) on this machine, over the
+60 minute target; its signoff/dogwatch.toml took 3,818 s of that. It ran between the two
+cycle-time measurements above, and how fast the machine ran during it was not measured. What
+costs the time, in the order signoff starts the runs:
+
+- The twelve whole-modulator runs, 18 to 20 minutes each under full load, in two waves: the
+  six half-scale runs and two tracking runs first, the other four tracking runs with the
+  start-up runs after them. The last ended 36 minutes in.
+- The offset row's 48 mismatch runs of 29 us, which ran beside the second wave and took 23
+  minutes in all.
+- The charge-gain runs (12 minutes each, four extracted first integrators), the CAL row's 12
+  runs of two transients each, and the comparator's 51 runs, the last of which ended 63
+  minutes in.
+
+Two cheaper settings were tried and dropped. An evenly spaced time-step guide took a third off
+the whole-modulator runs but made one wrong decision at ff_hot (design notes, "Evenly spaced
+time-step guide"). ngspice's bypass option took a fifth off an offset run but moved its offset
+from 129 to 464 uV in one mismatch sample and from 133 to 77 uV in another (plain ngspice runs
+of two tt samples, side by side), so the integrator benches run without it. The comparator's
+trials now set their input by altering two sources, in place of a reset that read the kit's
+models again, which took 27 % off each of its runs.
 
 ## Open items
 
 Everything not yet met or not yet built stands in signoff/pending with its reason, and CI prints
 that list.
 
-- On the extracted core the charge-gain change reads 0.37 % at ff_hot, over the 0.3 % row, and
-  the charge-gain bench's output common modes move with the differential output by some 3 mV a
-  cycle. The charge-gain change does not come from settling, and what in the drawing causes
-  either is not found yet (design notes, section "Charge gain and common mode on the extracted
-  core").
-- The startup row gives no figure with the extracted first integrator. After the supply ramp
-  the second integrator's output common mode swings between 0.88 and 1.01 V with the states and
-  never stays within 50 mV of VCM in the 70 us run (design notes, section "Start-up common
-  mode").
+- startup is met at tt (38.3 us) but gives no figure at ss_cold and ff_hot, where both common
+  modes come within 50 mV of VCM for good only 59.5 us after the supply ramp. The first
+  integrator's common mode sits 35 to 70 mV below VCM at ss_cold, and the second integrator's
+  rises with each comparator decision (design notes, "Start-up common mode"). Seven variants
+  are recorded there.
+- The clean-clone CI takes 67.5 minutes here, over the 60 minute target.
 - The real-number model, the calibration logic with its flow, the d_cosim run, the second
   circuit fault and the logic fault are not built yet.
-- The crossings in doc/crossings.rst were run before the last changes to the bias block, the
-  comparator and the first integrator, and have not been run again.
