@@ -275,3 +275,18 @@ across the CKC edge there was 0.12 ns. A corner every 0.25 ns saved 2 %, and dro
 pulses at 2, 11 and 12 ns, outside the CKC edges of the three corners (3.8 to 7.9 ns), saved 2
 to 10 % in 46 us runs at ff_hot and ss_cold. Neither was worth a new risk to the decisions, so
 the eleven pulses stay.
+
+Systematic offset of the extracted core
+---------------------------------------
+
+At the crossings the nominal offset of the extracted first integrator read 148 to 306 uV,
+against 23 uV or less on the schematic. One nominal run of the offset bench at tt read 203 uV
+with the extracted netlist and 26 uV with every coupling between two signal nets dropped from
+a copy of it. Dropping only the couplings of the floating plates of C1L, ALP and ALN, left
+17 uV, while dropping those of C1's plates, the trim plates, the CMFB nets, the outputs or
+the OTA's inner nodes left 196 to 240 uV. ALP and ALN float in the high range, so any charge
+a switching edge puts on them goes through C1L to the virtual ground. Their couplings to P1,
+P1B, GIN and GINB differ between the halves by 0.1 to 0.35 fF, with their VSS shields in
+place. The offset is well inside the 1.5 mV row and the trim's span, and nothing was changed
+for it in this round; holding those plates at VCM in the high range, or a closer match of
+their tracks, are the candidates.
