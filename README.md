@@ -179,5 +179,8 @@ that list.
   rises with each comparator decision (design notes, "Start-up common mode"). Seven variants
   are recorded there.
 - The clean-clone CI takes 67.5 minutes here, over the 60 minute target.
+- The extracted first integrator has a systematic offset of 148 to 306 uV at the crossings,
+  from unequal couplings onto the floating C1L plates (design notes, "Systematic offset of
+  the extracted core"). It lies inside the offset row and the trim's span.
 - The real-number model, the calibration logic with its flow, the d_cosim run, the second
   circuit fault and the logic fault are not built yet.
