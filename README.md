@@ -148,8 +148,14 @@ decks, judged by the wrong_decisions rows, which held at 0 in every run.
 
 The clean-clone .ci/run of commit d1cd71d took 4,049 s (67.5 minutes) on this machine, over the
 60 minute target; its signoff/dogwatch.toml took 3,818 s of that. It ran between the two
-cycle-time measurements above, and how fast the machine ran during it was not measured. What
-costs the time, in the order signoff starts the runs:
+cycle-time measurements above, and how fast the machine ran during it was not measured. A
+second clean-clone run, of commit 86380e2 (the same circuits and benches), passed its 110 unit
+tests, the layout build, KLayout LVS and signoff/cds_integrator.toml, and 50 minutes in had
+finished its twelve whole-modulator runs, with the same bitstream figures and no wrong
+decision, and the offset runs. It was still running when this was written, so its verdict and
+time are not recorded here; at the first run's pace it would end after about 70 to 75
+minutes, inside CI's 120 minute limit. What costs the time, in the order signoff starts the
+runs:
 
 - The twelve whole-modulator runs, 18 to 20 minutes each under full load, in two waves: the
   six half-scale runs and two tracking runs first, the other four tracking runs with the
