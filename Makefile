@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test signoff check modulator cycle-time layout lvs-klayout crossings clean
+.PHONY: setup test signoff check modulator cycle-time layout lvs-klayout crossings cosim noise-seeds plots clean
 
 setup: $(VENV)/.installed
 
@@ -89,6 +89,28 @@ crossings: $(CROSSING_RUNS)
 	  grep -qx "exit status 0" $$log || { echo "$${run%%.*} $${run#*.}: signoff sim $$(tail -1 $$log), see $$log"; status=1; }; \
 	done > build/crossings/figures.txt; \
 	echo "== build/crossings/figures.txt"; cat build/crossings/figures.txt; exit $$status
+
+# D_COSIM
+# The calibration logic with 256-cycle counts, built by ngspice's vlnggen, steps the trim code of
+# the transistor modulator at tt, outside CI. It runs 2,125 cycles, some two to three hours.
+cosim: setup layout
+	signoff sim cosim/cosim.toml cosim --corner tt --out build/cosim
+
+# NOISE SEEDS
+# The high-range spectrum at ff_hot again at eight seeds of the model's noise, outside CI.
+NOISE_SEEDS := 1 2 3 4 5 6 7 8
+
+noise-seeds: setup layout
+	@for seed in $(NOISE_SEEDS); do \
+	  MODEL_SEED=$$seed signoff sim signoff/dogwatch.toml spectrum --corner ff_hot --at lowrange=0 \
+	    --out build/noise-seeds/$$seed > build/noise-seeds.$$seed.log 2>&1; \
+	  grep -h "sndr_db" build/noise-seeds.$$seed.log | head -1; \
+	done | $(PYTHON) -m dogwatch.seeds
+
+# PLOTS
+# The datasheet's curves, from a signoff run of signoff/dogwatch.toml and the d_cosim run
+plots: setup
+	$(PYTHON) doc/plots.py --build build/signoff/dogwatch --cosim build/cosim/spec/cosim/tt --out doc
 
 clean:
 	rm -rf build

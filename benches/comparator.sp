@@ -6,6 +6,7 @@ dogwatch_adc comparator decision time, BIT delay, offset and hysteresis
 .option reltol=1e-4
 Vsupply vdd 0 {vdd}
 .include benches/clock.inc
+.include benches/steps.inc
 
 * REFERENCES
 Vrefp_src vrefp_s 0 1.35

@@ -6,6 +6,7 @@ dogwatch_adc modulator from reset with a DC input
 Vsupply vdd 0 {vdd}
 .include benches/supplies.inc
 .include benches/clock.inc
+.include benches/steps.inc
 .include circuits/dogwatch_modulator.spice
 
 * INPUT
@@ -50,7 +51,7 @@ Cbit bit 0 50f
 .option bypass=1
 .control
 set num_threads=1
-save v(bit) v(vdd) i(vsupply) v(xdut.out2p) v(xdut.out2n) v(xdut.ckc)
+save v(bit) v(vdd) i(vsupply) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.ckc)
 tran 10n 293.5u 0 20n
 set wr_singlescale
 set wr_vecnames
@@ -59,6 +60,8 @@ wrdata level.txt input_level
 let out2 = v(xdut.out2p) - v(xdut.out2n)
 let ckc = v(xdut.ckc)
 wrdata decisions.txt out2 ckc v(bit)
+let s1 = v(xdut.out1p) - v(xdut.out1n)
+wrdata states.txt s1
 let supply_power = -v(vdd)*i(vsupply)
 meas tran average_power avg supply_power from=36u to=292u
 let power_mw = average_power*1000

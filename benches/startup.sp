@@ -3,6 +3,7 @@ dogwatch_adc modulator start-up from a supply ramp
 Vsupply vdd 0 pwl(0 0 10u {vdd})
 .include benches/supplies.inc
 .include benches/clock.inc
+.include benches/steps.inc
 .include circuits/dogwatch_modulator.spice
 
 * INPUT AT VCM, NO RESET

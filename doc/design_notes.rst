@@ -290,3 +290,64 @@ P1B, GIN and GINB differ between the halves by 0.1 to 0.35 fF, with their VSS sh
 place. The offset is well inside the 1.5 mV row and the trim's span, and nothing was changed
 for it in this round; holding those plates at VCM in the high range, or a closer match of
 their tracks, are the candidates.
+
+Noise of the first integrator
+-----------------------------
+
+The first noise estimate of the spectrum bench, on the extracted first integrator in the high
+range, read 64.0 uV rms in 1.95 kHz at tt and 76.3 uV at ff_hot, against the plan's budget of
+36 uV at 85 C, and the model's SNDR came out at about 74 dB against the 78 dB row. The split at
+tt:
+
+=============================================================  =============
+source                                                         uV in band
+=============================================================  =============
+C1 and CR plate events                                         18.0 each
+CT and its dummy                                               4.0
+first OTA, sampled at the end of the dump and of the transfer  51.1
+S3 event (C2)                                                  20.0
+S5 and S4 events (C3)                                          20.1
+reference, bias and next stage                                 1.6, 0.5, 2.9
+=============================================================  =============
+
+The OTA's white noise at X is about 14 nV/rtHz differential at tt. Two thirds of its power
+comes from the folding sinks (152/1, about 200 uA, gm near 3.2 mS a side), and the LVT input
+pair gives only about 4.7 nV/rtHz; C_X is 855 fF against 199 fF of input capacitance, so the
+OTA term reaches the input multiplied by 4.3. The switch events behave like kT times the series
+capacitance of C2 or C3, the output and C_X (about 0.35 pF). The plan counted the switch events
+inside 22.7 uV together with the OTA, and one CT event a cycle where there are two.
+
+A sizing study on scratch copies of the schematic, at ff_hot in the high range, tried the
+sinks' length and width, the input pair, the PMOS sources, the NMOS booster mirror and a
+capacitor on the booster outputs. The best combination (input pair 140/0.35, sinks 68/3 at
+about 170 uA, PMOS sources 30 uA, booster mirror 1/8, 0.2 pF on the NMOS booster outputs) read
+64.8 uV against 82.8 uV for the schematic as it stands, with the DC gain held at 93.8 dB at
+ff_hot and margins of 65 deg or more in the loop bench. With the specification's capacitors,
+the plates alone take 30.2 uV of the 36 uV at ff_hot, which leaves 19.6 uV. The switch events
+alone exceed that in the estimate, and they rise, not fall, as C_X is made smaller. A second
+way of counting them, by the charge through S3 and S5, gave 10 to 15 uV each, which still
+leaves the OTA only 11 uV, several times less than any sizing reached. Nothing in the circuit
+was changed, and the two SNDR rows stand in signoff/pending.
+
+The estimate counts each switch event from its noise at X times C_X measured at 1 MHz, while
+above 1 GHz the plates float behind their own switches and the capacitance that X sees falls
+to 170 to 290 fF. The charge count read 76.0 uV where the estimate read 82.8 uV on the
+schematic at ff_hot, so the estimate leans high by about a tenth.
+
+Logic bridges in the d_cosim run
+--------------------------------
+
+The first d_cosim run took about 6.8 CPU seconds a modulator cycle. ngspice cuts trtol to 1
+as soon as XSPICE devices are in a deck, which in a small test gave half as many time points
+again. The deck sets xtrtol=7, which keeps the default trtol, since the step guides keep the
+comparator's decisions as in the modulator runs.
+
+Time-step guides in the integrator benches
+------------------------------------------
+
+The eleven guide pulses were in benches/clock.inc, so the offset, charge-gain, trim and CAL
+benches carried them too, though no comparator decides there. A first-integrator cycle cost
+about three times the CPU time with them. They now sit in benches/steps.inc, which only the
+modulator, start-up, comparator and d_cosim decks include. At ss_cold the trim bench read a
+step of 103.75 uV and a common-mode error of 8.37 mV without them, against 103.76 uV and 8.4
+mV in the clean-clone run of d1cd71d with them.

@@ -264,3 +264,23 @@ def integrator_offset(samples, gain):
         raise ValueError(f"gain = {gain}: must be finite and non-zero")
     slope = np.polyfit(np.arange(samples.size), samples, 1)[0]
     return float(-slope / gain)
+
+
+def count_free_error_pct(bits, u, state_start, state_end, gain=0.2):
+    """DC error of a bitstream mean with its count step taken out, in percent of full scale.
+
+    Over N cycles the first integrator gains gain * (N u - sum(y)), so mean(y) + (x1[end] -
+    x1[start]) / (gain N) is the loop's own estimate of u. What differs from u is the circuit's
+    DC error. Signed.
+    """
+    bits = _vector("bits", bits)
+    if not np.all(np.abs(bits) == 1):
+        raise ValueError("bits: every value must be +1 or -1")
+    if not np.isfinite(u) or abs(u) > 1:
+        raise ValueError(f"u = {u}: must lie in -1 to 1")
+    if not (np.isfinite(state_start) and np.isfinite(state_end)):
+        raise ValueError("states must be finite")
+    if not np.isfinite(gain) or gain <= 0:
+        raise ValueError(f"gain = {gain}: must be finite and positive")
+    estimate = float(np.mean(bits)) + (state_end - state_start) / (gain * bits.size)
+    return 100 * (estimate - u)

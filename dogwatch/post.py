@@ -82,6 +82,7 @@ def bitstream(figure):
                                             BIT_PHASE, RESET_END)
     report("decisions_judged", judged)
     report("wrong_decisions", wrong)
+    return bits, level
 
 
 def offset():

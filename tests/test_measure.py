@@ -419,3 +419,41 @@ def test_integrator_offset(slope, gain, expected):
 def test_integrator_offset_bad(samples, gain):
     with pytest.raises(ValueError):
         measure.integrator_offset(samples, gain)
+
+
+def second_order_loop(u, cycles, input_gain=0.2, offset=0.0):
+    x1 = x2 = 0.0
+    y = -1.0
+    bits, states = [], []
+    for _ in range(cycles):
+        x1 += input_gain * u + offset - 0.2 * y
+        x2 += 0.4 * x1 - 0.08 * y
+        y = 1.0 if x2 > 0 else -1.0
+        bits.append(y)
+        states.append(x1)
+    return np.array(bits), np.array(states)
+
+
+# Bit n is decided on state n, and state n holds the reference charge of bit n - 1, so the bits
+# of cycles 32 to 287 pair with states 32 and 288.
+def test_count_free_error_ideal_loop():
+    bits, states = second_order_loop(0.3, 289)
+    counted = bits[32:288]
+    assert measure.mean_error_pct(counted, 0.3) > 0.1
+    error = measure.count_free_error_pct(counted, 0.3, states[32], states[288])
+    assert error == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("gain, offset, expected", [(0.202, 0.0, 0.5), (0.2, -0.0004, -0.2)])
+def test_count_free_error_gain_and_offset(gain, offset, expected):
+    bits, states = second_order_loop(0.5, 289, input_gain=gain, offset=offset)
+    error = measure.count_free_error_pct(bits[32:288], 0.5, states[32], states[288])
+    assert error == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("bits, u, start, end", [
+    ([], 0.5, 0.0, 0.1), ([1, 0, 1], 0.5, 0.0, 0.1), ([1, -1], 1.5, 0.0, 0.1),
+    ([1, -1], 0.5, float("nan"), 0.1)])
+def test_count_free_error_bad(bits, u, start, end):
+    with pytest.raises(ValueError):
+        measure.count_free_error_pct(bits, u, start, end)
