@@ -4,6 +4,7 @@ dogwatch_adc first integrator offset in CAL with the pins at VCM and at plus and
 Vsupply vdd 0 {vdd}
 .include benches/supplies.inc
 .include benches/clock.inc
+.include benches/steps.inc
 .include benches/rig.inc
 Vcal_src cal 0 {vdd}
 

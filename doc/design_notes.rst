@@ -347,7 +347,35 @@ Time-step guides in the integrator benches
 
 The eleven guide pulses were in benches/clock.inc, so the offset, charge-gain, trim and CAL
 benches carried them too, though no comparator decides there. A first-integrator cycle cost
-about three times the CPU time with them. They now sit in benches/steps.inc, which only the
+about three times the CPU time with them. They now sit in benches/steps.inc, which the
 modulator, start-up, comparator and d_cosim decks include. At ss_cold the trim bench read a
 step of 103.75 uV and a common-mode error of 8.37 mV without them, against 103.76 uV and 8.4
-mV in the clean-clone run of d1cd71d with them.
+mV in the clean-clone run of d1cd71d with them. The CAL bench lost them too in the clean-clone
+run of 19178f9, and its shift, the difference of two runs with different step sequences, read
+up to 92.9 uV (ff_hot, sample 2) against 0.30 uV with them, so it includes them again.
+
+Model agreement on the 256-cycle mean
+-------------------------------------
+
+In the clean-clone run of 19178f9 the model and the transistors agreed on the half-scale
+bitstream mean within one count at five corners and ranges, and missed by two counts (1.56 %
+FS) at ss_cold in the low range, the case of review finding R9. Their DC errors free of count
+steps agreed within 0.04 % FS in all six. The bitstreams themselves part early, so the count
+each lands on is left to chance. With both started from RST, the first differing bit came at
+cycle 0 to 47 of the 288. The comparator decides on OUT2 within 0.06 mV of zero while RST
+holds the second integrator, so the first bit after RST is set by the comparator's own
+threshold, which the block run resolves only to 0.25 mV. Three variants were run on that
+run's records, each with the model's parameters from its block runs:
+
+====================================================================  ===================  ==================
+model variant                                                         first differing bit  ss_cold, low range
+====================================================================  ===================  ==================
+as built                                                              0 to 47              1.56 % FS
+first bit after RST set as the transistors made it                    4 to 79              1.56 % FS
+as above, with OUT1's static offset at the second integrator's input  4 to 167             0.78 % FS
+====================================================================  ===================  ==================
+
+The last two take something from the transistor run and only show the cause; neither is in
+the bench, where the model's parameters come from block runs alone. A two-count difference
+needs no fault in either; two loops whose DC errors differ by 0.03 % FS can land one count
+either side of the input. The row stands in signoff/pending.

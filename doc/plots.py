@@ -17,11 +17,13 @@ SWEEP_LEVELS = np.linspace(-0.9, 0.9, 37)
 SWEEP_CYCLES = 4096
 
 
-def run_folder(build, bench, where):
-    folder = os.path.join(build, "spec", bench, where)
-    if not os.path.isdir(folder):
-        raise FileNotFoundError(f"no run folder {folder}")
-    return folder
+def run_folder(build, bench, corner, lowrange):
+    """The run folder of one corner and range; signoff writes the range as 0.0 or 1.0."""
+    folders = glob.glob(os.path.join(build, "spec", bench, f"{corner}_lowrange_{lowrange}*"))
+    if len(folders) != 1:
+        raise FileNotFoundError(f"{len(folders)} run folders of {bench} at {corner}, "
+                                f"lowrange {lowrange}, in {build}")
+    return folders[0]
 
 
 def save(figure, path):
@@ -35,9 +37,8 @@ def save(figure, path):
 
 def spectrum_plot(build, out):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    for where, label in (("ff_hot_lowrange_0", "high range, ff_hot"),
-                         ("ff_hot_lowrange_1", "low range, ff_hot")):
-        folder = run_folder(build, "spectrum", where)
+    for lowrange, label in ((0, "high range, ff_hot"), (1, "low range, ff_hot")):
+        folder = run_folder(build, "spectrum", "ff_hot", lowrange)
         bits, _, _ = model.read_record(os.path.join(folder, "model_sine.txt"),
                                        model_benches.SINE_CYCLES)
         window = windows.blackmanharris(bits.size, sym=False)
@@ -60,7 +61,7 @@ def dc_transfer_plot(build, out, scratch):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     binary = model.build(scratch, "model_run", [model.MODEL, "benches/model_run.sv"])
     for lowrange, marker in ((0, "o"), (1, "s")):
-        parameters = os.path.join(run_folder(build, "modulator", f"tt_lowrange_{lowrange}"),
+        parameters = os.path.join(run_folder(build, "modulator", "tt", lowrange),
                                   "model_parameters.txt")
         errors = []
         for level in SWEEP_LEVELS:
@@ -75,7 +76,7 @@ def dc_transfer_plot(build, out, scratch):
         axes.plot(SWEEP_LEVELS, errors, label=f"model, {label}")
         points = []
         for folder in sorted(glob.glob(os.path.join(build, "spec", "tracking",
-                                                    f"tt_level_*_lowrange_{lowrange}"))):
+                                                    f"tt_level_*_lowrange_{lowrange}*"))):
             os.environ["SIGNOFF_DIR"] = folder
             data = post.run_file("bit.txt")
             level = float(post.run_file("level.txt")["input_level"][0])
@@ -102,7 +103,7 @@ def trim_transfer_plot(build, out):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     codes = np.arange(64)
     for corner in ("tt", "ss_cold", "ff_hot"):
-        folder = run_folder(build, "calibration", f"{corner}_lowrange_0")
+        folder = run_folder(build, "calibration", corner, 0)
         parameters = model_benches.read_parameters(os.path.join(folder, "model_parameters.txt"))
         charge = np.array([parameters[f"trim_code_{code}"] for code in codes])
         axes.plot(codes, 1e6 * model_benches.input_referred(charge, parameters, 0), label=corner)

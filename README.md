@@ -65,6 +65,72 @@ signoff/dogwatch.toml simulates the extracted netlist (capacitance only), which 
 MOSFETs against the schematic's 130 instances. The picture is drawn from the GDS by
 layout/render.py.
 
+## Model
+
+model/dogwatch_modulator.sv is a real-number SystemVerilog model of the loop, one clock cycle a
+step, written in charge. With u the input over full scale, y the bit, states in units of the
+0.9 V reference and the steps of each cycle written out,
+
+```
+d1 = input_gain u - reference_gain y[n-1] + offset1 + trim_code_K + noise
+x1 = (1 - leak1) x1 + (1 - settling1) d1 + settling1 d1[n-1]
+d2 = gain2 x1 - reference_gain2 y[n-1] + offset2
+x2 = (1 - leak2) x2 + (1 - settling2) d2 + settling2 d2[n-1]
+y  = sign(x2 - comparator_offset)
+```
+
+Its parameters come from block runs only, never from the transistor modulator. Each model
+bench runs them itself at its corner and range through the netlists that signoff writes
+(dogwatch/blocks.py, decks in benches/model/), in about two CPU minutes:
+
+- one extracted first integrator with the trim DAC, D held and toggled, both input signs and
+  codes 63 and 0, which gives input_gain, reference_gain, settling1, offset1 and the trim's
+  charge at both ends;
+- the trim DAC's DC transfer at all 64 codes, which shapes the trim's charge between the ends;
+- integrator2 from a source standing for OUT1, which gives gain2, reference_gain2, leak2,
+  settling2 and offset2;
+- a five-step search of the comparator's threshold.
+
+leak1 is 0, since C2 is never reset and finite gain enters each cycle as C_X times the
+difference of the dump and transfer errors. A run with 20 pF on X leaked under 2e-5 a cycle,
+where C_X/(C2 A) would predict 7e-4. The noise is an estimate (dogwatch/noise.py, decks in
+benches/noise/). It comes from .noise of the first integrator in its transfer and dump networks
+at the design's own C_X, each generator weighted for the difference of two samples 500 ns
+apart, and from kT/C of every capacitor plate event, and it drives the model's seeded
+Gaussian generator. ngspice has no periodic noise analysis, so every noise figure is an
+estimate and says so.
+
+| bench | what it runs | rows |
+|---|---|---|
+| modulator | the transistor modulator from RST at half scale, then the block runs and the model from RST with the same input, its noise off, since the transient is noiseless | bitstream_mean, model_agreement, model_dc_agreement, wrong_decisions |
+| calibration | block runs, noise, then dogwatch_cal around the model from a total offset of +1.5 mV and -1.5 mV, and a count at all 64 codes | residual_offset, calibration_vs_exhaustive |
+| spectrum | block runs, noise, then a -6 dBFS 600 Hz sine over 500,000 cycles (300 periods, Blackman-Harris, 0 to 1.95 kHz), and a 0.9 FS sine over 50,000 | sndr_high, sndr_low, overload_swing_first, overload_swing_second |
+
+The modulator bench also prints the DC error of both free of count steps, mean(y) + (x1[end] -
+x1[start]) / (0.2 N) - u over the 256 counted cycles, and their difference is held to 0.2 % FS
+(model_dc_agreement).
+
+## Calibration logic
+
+rtl/dogwatch_cal.sv runs on CLK falling, so it reads BIT some 490 ns after the comparator
+decides. After reset_n it asserts CAL and RST, releases RST after 32 cycles, and from the 64th
+decides each trim bit from the MSB down by counting BIT over COUNT_LENGTH cycles (65,536 by
+default) against half of it. It then counts at the code found and at the one above it and
+keeps whichever count lies nearer half, with no count past code 63.
+
+- benches/logic_reset.sv, under Icarus, resets the logic with BIT at X, 0 and 1 and counts
+  unknown outputs.
+- benches/logic_bench.sv, under Verilator, runs the logic around the model with its noise off,
+  in both ranges, with BIT 0, 5 and 10 ns after CLK rising. It sweeps the offset across two
+  trim steps in 10 uV steps and wants the exhaustive nearest code wherever the offset lies more
+  than one count from a midpoint, and codes 63 and 0 past either end of the span.
+- flow/run.py takes the RTL through OpenROAD-flow-scripts on sky130_fd_sc_hd with the slow
+  (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, then times each corner alone in
+  OpenSTA with a 5 % derate and BIT's input delay at the bit_delay row's 10 ns.
+- cosim/cosim.toml runs the logic with 256-cycle counts, built by ngspice's vlnggen with one
+  input and one output vector, against the transistor modulator in d_cosim (`make cosim`). It
+  compares each window's count in the logic with the count of BIT in the waveform.
+
 ## Results
 
 The first integrator is simulated as extracted from its layout (capacitance only) in every
@@ -116,7 +182,8 @@ holds every figure.
 
 ## Use
 
-The project needs ngspice 45, the SKY130 kit under PDK_ROOT, Python 3 and `signoff`, the
+The project needs ngspice 45, the SKY130 kit under PDK_ROOT, Python 3, Verilator 5, Icarus
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and `signoff`, the
 project's sign-off tool. `signoff` judges every row of the specification from the benches in
 benches/ and the configuration in signoff/dogwatch.toml. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
@@ -127,6 +194,15 @@ Two commands do all the set-up.
 ```
 make modulator    # the transistor modulator at typical, bitstream mean against each DC input
 make check        # unit tests, then signoff run on each configuration; CI runs this
+```
+
+Outside CI:
+
+```
+make crossings    # the shortest bench of each block at six corner crossings
+make cosim        # the calibration logic in d_cosim against the transistor modulator, 2 to 3 hours
+make noise-seeds  # the high-range spectrum at ff_hot at eight seeds of the model's noise
+make plots        # the datasheet's curves from the last signoff run and d_cosim run
 ```
 
 `make check` builds a Python environment in build/venv from requirements.txt. The measurement
