@@ -22,7 +22,10 @@ whether that run exists in this tree.
      - serious
      - SNDR is judged at the design's own C_X. The input pair is kept small, so C_X
        stays near 1 pF. The model takes the term from .noise of both networks.
-     - spectrum bench (sndr_high, sndr_low). Not built yet.
+     - spectrum bench (sndr_high, sndr_low), with the OTA term from .noise of both networks.
+       Built; in the clean-clone run of 22af9f6 the rows are missed (72.4 to 75.6 dB high
+       range), because the estimate is about twice the budget (design notes, "Noise of the
+       first integrator").
    * - R2
      - S4 driven as the complement of S5 overlaps it for a gate delay, which ties X to
        VCMX and leaves about 0.4 mV of offset that moves with corner.
@@ -44,7 +47,8 @@ whether that run exists in this tree.
        gives STF = 2, and a model coded that way saturates at half scale.
      - moderate
      - The loop is written in charge, so x1 gains 0.2 (u - y) in both ranges.
-     - modulator (model_agreement) at lowrange = 1. Waits for the model.
+     - modulator (model_agreement, model_dc_agreement) at lowrange = 1, every corner. Built;
+       the DC errors agree within 0.04 % FS.
    * - R5
      - P1R made as a delayed copy of P1 stays on into P2 and shorts VREFP or VREFN to
        VCM through every reference plate.
@@ -55,14 +59,15 @@ whether that run exists in this tree.
      - With CI2 = 0.5 pF a 0.9 FS sine drives x2 past the second OTA's range.
      - minor
      - CI2 = 0.625 pF (a2 = 0.4, b2 = 0.08).
-     - model overload run. Waits for the model.
+     - spectrum bench's 0.9 FS run (overload_swing_first, overload_swing_second). Built; at
+       most 0.227 V and 0.376 V per side.
    * - R7
      - A held free plate of C1L adds 2kT times 0.2 pF each cycle in the high range,
        which takes the plate noise to 34 uV of the 40 uV budget at 85 C.
      - serious
      - C1L's free plate floats in the high range. Its three switches are gated by
        LOWRANGE.
-     - spectrum at ff_hot. Waits for the model.
+     - spectrum at ff_hot, where the noise estimate counts C1L only in the low range. Built.
    * - R8
      - Finite gain at 86 dB plus unsettled charge in both phases reaches 0.285 %
        against the 0.3 % charge-gain row before extraction.
@@ -76,7 +81,9 @@ whether that run exists in this tree.
      - moderate
      - Model and transistors start from RST with the same input and corner
        parameters.
-     - modulator (model_agreement). Waits for the model.
+     - modulator (model_agreement, model_dc_agreement). Built; the DC errors free of count
+       steps agree within 0.04 % FS, but the 256-cycle means still missed by two counts at
+       ss_cold in the low range (design notes, "Model agreement on the 256-cycle mean").
    * - R10
      - At about 1.25 CPU seconds a cycle the transistor runs approach the 30 minute
        CI target once extraction and fault reruns are added.
@@ -88,15 +95,17 @@ whether that run exists in this tree.
      - A sign-only search from the MSB leaves up to one LSB, not half.
      - moderate
      - A seventh count keeps whichever of codes c and c+1 lands nearer 32,768.
-     - calibration (residual_offset, calibration_vs_exhaustive). Not built yet.
+     - calibration (residual_offset, calibration_vs_exhaustive) and the logic bench. Built;
+       at most 35.7 uV left, and the exhaustive code found at every corner and range.
    * - R12
      - The MIM edge term moves CT/C1 by 5 to 7 % between corners, so the low range's
        short side reaches only about 1.46 mV at ff_hot.
      - moderate
      - The model uses the trim charge per cycle measured at each corner and a total
        injected offset of plus and minus 1.5 mV.
-     - trim bench (charge per code) at every corner, built; calibration at
-       lowrange = 1, not built yet.
+     - trim bench (charge per code) at every corner, and calibration at lowrange = 1 with
+       the charge per code from block runs at each corner. Built; at most 16.3 uV left in
+       the low range, reaching codes 0 and 63 at ff_hot.
    * - R13
      - A regular pfet_01v8 pair with X at 0.5 V leaves the tail 0 to 70 mV at 1.62 V.
      - serious
@@ -214,28 +223,32 @@ measurement.
        about 98 dB.
      - serious
      - The record holds a whole number of periods (500,000 cycles hold 300).
-     - spectrum bench and the SNDR routine's tests. Not built yet.
+     - spectrum bench and the SNDR routine's tests (a coherent pure sine reads 303 dB, the
+       ideal loop 98.3 dB, a 2^17-cycle record of it 87.2 dB). Built.
    * - R17
      - A model fitted to the transistor modulator agrees with it by construction and leaves
        the residual and SNDR rows on a model that nothing compares with transistors.
      - serious
      - One model with parameters from block runs only, and a count-free DC error of both
        compared as a row.
-     - modulator bench with the model. Not built yet.
+     - modulator bench with the model (model_dc_agreement). Built; the model's parameters
+       come from dogwatch/blocks.py's runs.
    * - R18
      - A planted fault of C3 one unit short moves no figure of the model and lies in the drawn
        cell, where a schematic patch reaches no simulation.
      - serious
      - The model-moving fault goes into a schematic block that the model benches simulate,
        such as the trim string's ends exchanged.
-     - residual_offset through a planted fault. Not built yet.
+     - the planted fault tests/faults/trim_string_ends_exchanged.patch on residual_offset.
+       Built; run by hand at tt it left 4,803 uV.
    * - R19
      - The C1 and CR plate events give 27.8 uV at 85 C, and the rest of the budget brings the
        high range to 77.97 dB before the CT events and the record's scatter.
      - serious
      - The high-range noise at 85 C is budgeted at 36 uV. The spectrum bench prints the noise
        by source and a make target reruns it at 8 seeds.
-     - spectrum at ff_hot. Not built yet.
+     - spectrum at ff_hot (noise split by source, 76.3 uV estimated) and `make
+       noise-seeds`. Built; the seeds target was not run in this round.
    * - R20
      - Without a working seventh count the residual stays under 150 uV, so neither the
        residual row nor a wrong-neighbour fault can fail, and at the top of the range c + 1
@@ -243,11 +256,14 @@ measurement.
      - moderate
      - The logic bench sweeps the offset across two trim steps without noise and requires
        the exhaustive nearest code, and codes 63 and 0 past the ends with no wrapped count.
-     - logic bench and its planted fault. Not built yet.
+     - logic bench (logic.failures) and the planted fault
+       tests/faults/cal_lower_neighbour.patch. Built; 0 failures, and 15 with the fault in a
+       run of the bench on a patched copy.
    * - R21
      - The comparator fires close to CLK rising and BIT moves up to about 6 ns after the
        edge, so logic counting on that edge captures some decisions a cycle late.
      - moderate
      - The logic counts BIT on CLK falling, and STA gets BIT's measured delay.
-     - comparator bench (BIT delay after CLK rising) at every corner, built; logic bench with
-       BIT moved 0 to 10 ns and the d_cosim run, not built yet.
+     - comparator bench (BIT delay after CLK rising) at every corner, the logic bench with
+       BIT moved 0, 5 and 10 ns, the flow with BIT's input delay at 10 ns, and the d_cosim
+       run, whose eight windows all counted as the waveform did. Built.

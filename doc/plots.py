@@ -119,11 +119,16 @@ def trim_transfer_plot(build, out):
 def calibration_plot(cosim, out):
     table = np.loadtxt(os.path.join(cosim, "windows.txt"), skiprows=1, ndmin=2)
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    axes.step(table[:, 0], table[:, 3], where="post", label="trim code counted")
-    axes.plot(table[:, 0], table[:, 1] / 4, "o", label="count of ones / 4")
-    axes.set_xlabel("end of window (us)")
+    window_us = 256
+    axes.hlines(table[:, 3], table[:, 0] - window_us, table[:, 0], linewidth=3)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("trim code counted")
+    counts = axes.twinx()
+    counts.plot(table[:, 0], table[:, 2], "o", color="tab:orange")
+    counts.axhline(128, color="grey", linestyle="--", linewidth=0.8)
+    counts.set_ylabel("ones in the window (BIT in ngspice)")
+    counts.set_ylim(96, 160)
     axes.set_title("d_cosim run at tt, 256-cycle counts")
-    axes.legend(fontsize=8)
     save(figure, os.path.join(out, "calibration_sequence.png"))
 
 

@@ -9,6 +9,7 @@ from dogwatch import measure, model, spice
 PERIOD = 1e-6
 BIT_PHASE = 0.45e-6         # BIT of cycle n is read just before CLK falls, as the logic reads it
 COUNT_LENGTH = 256
+SEARCH_WINDOWS = 6
 SOURCES = ["rtl/dogwatch_cal.sv", "cosim/dogwatch_cal_cosim.v"]
 TRIM_BITS = [f"v(trim{bit})" for bit in range(6)]
 COUNT_BITS = [f"v(count{bit})" for bit in range(9)]
@@ -52,8 +53,12 @@ def windows(data, vdd):
             raise ValueError(f"a window ends at {time[flip]:g} s, before {COUNT_LENGTH} cycles")
         after = min(np.searchsorted(time, time[flip] + 0.1e-6), time.size - 1)
         during = np.searchsorted(time, edges[last])
-        results.append((time[flip], word(data, COUNT_BITS, after, threshold),
-                        int(np.sum(bits[first:last + 1])), word(data, TRIM_BITS, during, threshold)))
+        results.append([time[flip], word(data, COUNT_BITS, after, threshold),
+                        int(np.sum(bits[first:last + 1])), word(data, TRIM_BITS, during, threshold)])
+    # The logic adds its final two counts, at c and at c + 1, in one counter, so the last of
+    # eight windows holds both.
+    if len(results) == SEARCH_WINDOWS + 2:
+        results[-1][1] -= results[-2][1]
     return results
 
 

@@ -37,6 +37,7 @@ the OTA's offset and 1/f noise cancel and 20 pF at that node barely moves the ch
 | clock_gen | non-overlapping phases, early and delayed copies, separate S3, S4 and S5 drives, reset latch, comparator clock |
 | trim_dac | 64-segment res_high_po string, a NAND2 predecoder and a tree of LVT PMOS switches, 2 mV a code |
 | bias | mirrors of the 10 uA IBIAS input, and VCMX = 0.4 V as a ratio of VCM |
+| dogwatch_cal | start-up calibration logic in SystemVerilog, rtl/dogwatch_cal.sv |
 
 The top level, circuits/dogwatch_modulator.spice, has the ports VDD, VSS, CLK, INP, INN, VREFP,
 VREFN, VCM, IBIAS, LOWRANGE, CAL, RST, TRIM0 to TRIM5 and BIT. RST also resets the CMFB
@@ -131,27 +132,39 @@ keeps whichever count lies nearer half, with no count past code 63.
   input and one output vector, against the transistor modulator in d_cosim (`make cosim`). It
   compares each window's count in the logic with the count of BIT in the waveform.
 
+The d_cosim run at tt took 149 minutes for 2,125 cycles. The logic counted codes 32, 48, 56,
+52, 50 and 51 for the six bits, then 50 and 51, and ended at 50, and in all eight windows its
+count equalled the count of BIT in the waveform on the same CLK falling edges (doc/datasheet.rst
+has the plot). At 256 cycles one count is about 7 mV, more than the trim's span, so the run
+shows the hand-off, not a converged code. The run's own comparison first reported the last
+window as a mismatch (257 against 128), because the logic adds its final two counts in one
+counter; dogwatch/cosim.py now takes that window as the difference, and on the same waveform
+finds none. The run was made with the logic as it stands (the RTL has changed since only in
+its comments), before the deck's step guides moved to benches/steps.inc.
+
 ## Results
 
 The first integrator is simulated as extracted from its layout (capacitance only) in every
 bench, and every other block as its schematic, with ngspice 45 at the corners tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). "Worst" is the
-worst corner or sample, and every figure below is from the clean-clone .ci/run of commit
-d1cd71d with an empty HOME, which ended green: signoff/cds_integrator.toml and
-signoff/passives.toml SIGNOFF PASS, signoff/dogwatch.toml SIGNOFF OPEN with only startup and
-the model, calibration and logic rows failing, all of them in signoff/pending.
+ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). Rows marked
+model come from the real-number model with parameters from block runs at the same corner,
+and its noise is an estimate. "Worst" is the worst corner, range or sample, and every figure
+below is from the clean-clone .ci/run of commit 22af9f6 with an empty HOME (doc/datasheet.rst
+has every row).
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
-| bitstream_mean at half scale, both ranges | 1 % FS | 0.78 % FS (one count) | modulator, tt |
+| bitstream_mean at half scale, both ranges | 1 % FS | 0.78 % FS (one count) | modulator |
+| model_agreement, same 256 cycles (model) | 1 % FS | 1.56 % FS (two counts) at ss_cold, low range; missed | modulator |
+| model_dc_agreement, free of count steps (model) | 0.2 % FS | 0.039 % FS | modulator, ff_hot |
 | wrong_decisions, half-scale and tracking runs | 0 | 0 in all 12 runs | modulator, tracking |
 | dc_tracking at -3/4, 0 and +1/4 FS, both ranges | 1 % FS | 0.78 % FS (one count) | tracking, tt |
 | power at 1.8 V, 27 C | 2.5 mW | 0.82 mW | tracking, tt |
 | startup | 50 us | 38.3 us at tt; no figure at ss_cold and ff_hot, missed | startup |
-| offset_pretrim, 3 sigma over 16 mismatch samples | 1.5 mV | 0.81 mV | offset, ff_hot |
-| offset_cm_settled | 10 mV | 8.4 mV | offset, ss_cold |
+| offset_pretrim, 3 sigma over 16 mismatch samples | 1.5 mV | 0.85 mV | offset, ff_hot |
+| offset_cm_settled | 10 mV | 8.6 mV | offset, ss_cold |
 | charge_gain_cp, change from 0 to 20 pF at X | 0.3 % | 0.158 % | charge_gain, ff_hot |
-| charge_gain_cm_settled | 10 mV | 8.5 mV | charge_gain, ss_cold |
+| charge_gain_cm_settled | 10 mV | 8.6 mV | charge_gain, ss_cold |
 | phase_margin_cp20 | 55 deg | 89.0 deg | loop, ff_hot |
 | phase_margin_bare, transfer and hold networks | 45 deg | 73.1 deg | loop, ss_cold |
 | cm_phase_margin | 45 deg | 74.6 deg | loop, ff_hot |
@@ -160,7 +173,7 @@ the model, calibration and logic rows failing, all of them in signoff/pending.
 | cm_phase_margin_second | 45 deg | 80.8 deg | loop2, ff_hot |
 | clock_gap_p1_p2, s3_s5, s4_s5, p1r_p2 (R2, R5) | 3 ns | 5.62 ns | clock_gen, ff_hot |
 | trim_monotonic, 8 mismatch samples a corner | rising | rising in all 24 | trim_taps |
-| trim_step, input-referred | 85 to 115 uV | 94.2 uV (ff_hot) to 103.8 uV | trim |
+| trim_step, input-referred | 85 to 115 uV | 93.8 uV (ff_hot) to 103.7 uV | trim |
 | cal_input_shift, 4 samples a corner (R15) | 15 uV | 0.30 uV | calshift, ff_hot |
 | calshift_cm_settled and trim_cm_settled | 10 mV | 8.7 and 8.4 mV | calshift, trim, ss_cold |
 | comparator_offset, 3 sigma over 16 samples | 20 mV | 9.4 mV | comparator, ss_cold |
@@ -168,12 +181,21 @@ the model, calibration and logic rows failing, all of them in signoff/pending.
 | bit_delay after CLK rising (R21) | 10 ns | 7.9 ns | comparator, ss_cold |
 | bias currents | design value within 15 % | 9 % off (ibn2, ff_hot) | bias |
 | bias_vcmx | 0.35 to 0.45 V | 0.3999 V | bias |
+| residual_offset from plus and minus 1.5 mV (model) | 150 uV | 35.7 uV | calibration, ss_cold, high range |
+| calibration_vs_exhaustive, stretch (model) | 2 LSB | 0 | calibration |
+| sndr_high, -6 dBFS 600 Hz (model, noise estimated) | 78 dB | 72.4 dB at ff_hot; missed | spectrum |
+| sndr_low (model, noise estimated) | 76 dB | 71.5 dB at ff_hot; missed | spectrum |
+| overload_swing_first and second, 0.9 FS sine (model) | 0.25 and 0.45 V | 0.227 and 0.376 V | spectrum |
+| logic_bench and logic_reset | 0 | 0 and 0 | logic |
+| flow_violations | 0 | 0 | flow |
+| setup and hold slack, slow and fast, 5 % derate | 0 ns | 0.127 ns (hold, fast) | flow |
 
 The same run's signoff/cds_integrator.toml passed KLayout and Magic DRC, netgen LVS, the planted
 layout fault and phase_margin_cp20 on the drawn core alone, and signoff/passives.toml passed
 its three rows at the crossings of transistor and passive corners (hold margin, booster margin,
-VCMX). The model rows, the calibration rows and the logic rows wait for their parts and stand
-in signoff/pending.
+VCMX). signoff/dogwatch.toml ended SIGNOFF OPEN with startup, model_agreement, sndr_high and
+sndr_low failing, all of them in signoff/pending, and caught its three planted faults (S4
+driven from S5, the trim string's ends exchanged, the last count at the lower neighbour).
 
 `make crossings`, outside CI, runs the shortest bench of each block once at six crossings of
 process, supply, temperature and passives that the specification's ranges allow. Its run of
@@ -222,25 +244,26 @@ design: a trim decoder of 122 in place of 264 MOSFETs (about a third of the CPU 
 cascodes in the second OTA (a seventh), and ngspice's bypass option in the whole-modulator
 decks, judged by the wrong_decisions rows, which held at 0 in every run.
 
-The clean-clone .ci/run of commit d1cd71d took 4,049 s (67.5 minutes) on this machine, over the
-60 minute target; its signoff/dogwatch.toml took 3,818 s of that. It ran between the two
-cycle-time measurements above, and how fast the machine ran during it was not measured. A
-second clean-clone run, of commit 86380e2 (the same circuits and benches), passed its 110 unit
-tests, the layout build, KLayout LVS and signoff/cds_integrator.toml, and 50 minutes in had
-finished its twelve whole-modulator runs, with the same bitstream figures and no wrong
-decision, and the offset runs. It was still running when this was written, so its verdict and
-time are not recorded here; at the first run's pace it would end after about 70 to 75
-minutes, inside CI's 120 minute limit. What costs the time, in the order signoff starts the
-runs:
+The clean-clone .ci/run of commit 86380e2 landed in 3,236 s (54 minutes) on the landing
+machine, and the same tree took about 67 minutes here. The clean-clone .ci/run of commit
+22af9f6, which adds the model, calibration, spectrum, logic and flow benches and two planted
+faults, took 5,259 s (88 minutes) here and ended green. What costs the time, in the order signoff starts the runs:
 
-- The twelve whole-modulator runs, 18 to 20 minutes each under full load, in two waves: the
-  six half-scale runs and two tracking runs first, the other four tracking runs with the
-  start-up runs after them. The last ended 36 minutes in.
-- The offset row's 48 mismatch runs of 29 us, which ran beside the second wave and took 23
-  minutes in all.
-- The charge-gain runs (12 minutes each, four extracted first integrators), the CAL row's 12
-  runs of two transients each, and the comparator's 51 runs, the last of which ended 63
-  minutes in.
+- The twelve whole-modulator runs, about 22 minutes each under full load; the six half-scale
+  runs now run the block runs and the model after the transistors, which adds about two
+  minutes to each. The first wave ended 34 minutes in.
+- The offset row's 48 mismatch runs, the charge-gain runs, the CAL row's 12 runs and the
+  loop benches.
+- The model benches: six calibration runs (block runs, the noise estimate, Verilator and
+  about 9 M model cycles, 2.5 to 3 minutes each), six spectrum runs of about the same cost,
+  the logic bench (about one CPU minute) and the flow (about three).
+- The comparator's 51 runs, and the planted faults, of which the trim string's reruns the six
+  calibration runs.
+
+The integrator benches without a comparator (offset, charge gain, trim) no longer carry the
+eleven time-step guides, which made each of their cycles cost three times the CPU time (design
+notes, "Time-step guides in the integrator benches"); the charge-gain run at ss_cold took 7.9
+minutes in place of 12.
 
 Two cheaper settings were tried and dropped. An evenly spaced time-step guide took a third off
 the whole-modulator runs but made one wrong decision at ff_hot (design notes, "Evenly spaced
@@ -260,9 +283,27 @@ that list.
   integrator's common mode sits 35 to 70 mV below VCM at ss_cold, and the second integrator's
   rises with each comparator decision (design notes, "Start-up common mode"). Seven variants
   are recorded there.
-- The clean-clone CI takes 67.5 minutes here, over the 60 minute target.
-- The extracted first integrator has a systematic offset of 148 to 306 uV at the crossings,
-  from unequal couplings onto the floating C1L plates (design notes, "Systematic offset of
-  the extracted core"). It lies inside the offset row and the trim's span.
-- The real-number model, the calibration logic with its flow, the d_cosim run, the second
-  circuit fault and the logic fault are not built yet.
+- sndr_high and sndr_low are missed by the model (72.4 and 71.5 dB at ff_hot), because the
+  estimated noise is about twice the plan's budget. The first OTA's white noise at the
+  virtual ground, mostly from its folding sinks, and the S3 and S5 switch events exceed what
+  the specification's capacitors leave; a sizing study on the schematic reached 64.8 uV at
+  ff_hot against 36 uV budgeted (design notes, "Noise of the first integrator"). One attempt
+  is recorded.
+- model_agreement is missed by two counts at ss_cold in the low range, while the DC errors
+  free of count steps agree within 0.04 % FS; three variants are recorded (design notes,
+  "Model agreement on the 256-cycle mean").
+- The clean-clone CI took 88 minutes here, over the 60 minute target and inside the 120 minute limit.
+- The extracted first integrator has a systematic offset of 148 to 306 uV at the crossings
+  and 490 uV nominal at ff_hot in the block runs, from unequal couplings onto the floating C1L
+  plates (design notes, "Systematic offset of the extracted core"). It lies inside the offset
+  row and the trim's span.
+- `make noise-seeds` was not run in this round.
+- Found while building the model's block runs and not changed: RST leaves the first
+  integrator's output common mode 75 mV (tt) to 215 mV (ss_cold) below its settled level, so
+  the offset bench's first windows may read about a fifth high (its offset_cm_settled row
+  holds the common mode within 10 mV of its final value at the window's start); the offset
+  bench's load integrator sees its reference step with D moving at 995 ns, inside its
+  transfer; the charge-gain bench's error and motion figures are at the resolution of the
+  default reltol; and the comment on the first OTA's output compensation in
+  circuits/cds_integrator.spice still names 21 um squares of 0.9 pF, where the devices are 12
+  by 12 um.
