@@ -66,6 +66,9 @@ Xnext_ln vdd 0 oln_p oln_n x2next_ln_p x2next_ln_n o2ln_p o2ln_n o2ln_p o2ln_n c
 * RUN
 * States are read late in P1 of cycles 14 to 29, once every output common mode has settled
 * after the reset. The virtual-ground error e is read 20 ns before each phase ends.
+* KLU takes two fifths off the run and leaves the gains as with the default solver. It
+* mis-solved the trim DAC's tree of off switches in a DC sweep, and there is no DAC here.
+.option klu
 .control
 set num_threads=1
 save v(obp_p) v(obp_n) v(obn_p) v(obn_n) v(olp_p) v(olp_n) v(oln_p) v(oln_n) v(o2bp_p) v(o2bp_n) v(o2bn_p) v(o2bn_n) v(o2lp_p) v(o2lp_n) v(o2ln_p) v(o2ln_n) v(xbp_p) v(xbp_n) v(xlp_p) v(xlp_n)

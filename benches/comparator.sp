@@ -69,15 +69,17 @@ XMbit_p bit db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 Cbit bit 0 50f
 
 * RUN
-* Each trial decides prior_mv at 0 and trial_mv at 1 us. One binary search finds the threshold
-* after a low decision, a second the threshold after a high one within 2 mV of the first. A
-* bracket end that no decision confirmed fails the run. The first search ends in a 0.31 mV bin,
-* so the offset and the hysteresis read to 0.16 mV, about the numerical floor at this reltol.
-* The last run decides 1 mV past each threshold, D rising at 1 us and falling at 2 us. Every
-* tran opens a new plot, so the searches keep their state in the constant plot and destroy
-* each trial's plot once it is read. Each trial sets the input by altering the two PWL sources;
-* alterparam would need a reset, which reads the kit's models again and took a quarter of the
-* run's CPU time.
+* Each trial decides prior_mv at 0 and trial_mv at 1 us, and reads D 20 ns after the second
+* clock edge. One binary search finds the threshold after a low decision, a second the
+* threshold after a high one within 2 mV of the first. A bracket end that no decision
+* confirmed fails the run. The searches end in bins of 0.31 and 0.25 mV, so the offset reads
+* to 0.16 mV, about the numerical floor at this reltol, and the hysteresis to 0.3 mV. The last
+* run decides 1 mV past each threshold, D rising at 1 us and falling at 2 us. With a 10 ns
+* step limit its timings lie within 0.011 ns of a run limited to 0.1 ns, as they did with 1 ns.
+* Every tran opens a new plot, so the searches keep their state in the constant plot and
+* destroy each trial's plot once it is read. Each trial sets the input by altering the two PWL
+* sources; alterparam would need a reset, which reads the kit's models again and took a
+* quarter of the run's CPU time.
 .control
 set num_threads=1
 save v(clk) v(ckc) v(d) v(bit)
@@ -99,9 +101,9 @@ repeat 8
   let nn = 0.9 - next/2000
   alter @vinp_src[pwl] = [ 0 $&pp 0.5u $&pp 0.502u $&tp 1.5u $&tp 1.502u $&np ]
   alter @vinn_src[pwl] = [ 0 $&pn 0.5u $&pn 0.502u $&tn 1.5u $&tn 1.502u $&nn ]
-  tran 10n 1.05u
+  tran 10n 1.025u
   meas tran d_prior find v(d) at=0.9u
-  meas tran d_trial find v(d) at=1.04u
+  meas tran d_trial find v(d) at=1.02u
   let prior_one = d_prior gt $&thr
   let trial_one = d_trial gt $&thr
   set prior_one = $&prior_one
@@ -131,7 +133,7 @@ let high = after_low_mv + 2
 let low_seen = 0
 let high_seen = 0
 let prior = 100
-repeat 6
+repeat 4
   let trial = (low + high)/2
   let next = trial
   let pp = 0.9 + prior/2000
@@ -142,9 +144,9 @@ repeat 6
   let nn = 0.9 - next/2000
   alter @vinp_src[pwl] = [ 0 $&pp 0.5u $&pp 0.502u $&tp 1.5u $&tp 1.502u $&np ]
   alter @vinn_src[pwl] = [ 0 $&pn 0.5u $&pn 0.502u $&tn 1.5u $&tn 1.502u $&nn ]
-  tran 10n 1.05u
+  tran 10n 1.025u
   meas tran d_prior find v(d) at=0.9u
-  meas tran d_trial find v(d) at=1.04u
+  meas tran d_trial find v(d) at=1.02u
   let prior_one = d_prior gt $&thr
   let trial_one = d_trial gt $&thr
   set prior_one = $&prior_one
@@ -182,7 +184,7 @@ let np = 0.9 + next/2000
 let nn = 0.9 - next/2000
 alter @vinp_src[pwl] = [ 0 $&pp 0.5u $&pp 0.502u $&tp 1.5u $&tp 1.502u $&np ]
 alter @vinn_src[pwl] = [ 0 $&pn 0.5u $&pn 0.502u $&tn 1.5u $&tn 1.502u $&nn ]
-tran 1n 2.05u
+tran 10n 2.05u
 meas tran d_prior find v(d) at=0.9u
 meas tran d_rising find v(d) at=1.9u
 meas tran d_falling find v(d) at=2.04u

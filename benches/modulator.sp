@@ -3,6 +3,7 @@ dogwatch_adc modulator from reset with a DC input
 .param fullscale={lowrange > 0.5 ? 0.45 : 0.9}
 .param vin={level*fullscale}
 .csparam input_level={level}
+.csparam threshold={vdd/2}
 Vsupply vdd 0 {vdd}
 .include benches/supplies.inc
 .include benches/clock.inc
@@ -43,8 +44,8 @@ Cbit bit 0 50f
 * Cycle n starts at 4 us + n us; its bit is read 250 ns into the next cycle. Every decision
 * after the reset is checked against the sign of OUT2 at the comparator's firing edge.
 * 32 settling cycles and 256 counted cycles end at 293 us.
-* KLU cuts the run time by a fifth here. The other decks keep the default solver, because KLU
-* mis-solved the trim DAC's tree of off switches in a DC sweep.
+* KLU cuts the run time by a fifth here. The trim DAC's DC sweep keeps the default solver,
+* because KLU mis-solved its tree of off switches there.
 .option klu
 * bypass skips devices whose terminals have not moved, most of them in the static trim DAC and
 * bias. The wrong_decisions figure checks every decision against OUT2 in these runs.
@@ -52,6 +53,41 @@ Cbit bit 0 50f
 .control
 set num_threads=1
 save v(bit) v(vdd) i(vsupply) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.ckc)
+
+* GUIDES ONTO THE CKC EDGE
+* The eleven guides keep every step short from 2 to 12.4 ns, where CKC rises at any corner, so
+* the two cycles of the first run place its edge to a few ps. The record keeps four of them, at
+* 2.1 and 1.1 ns before that edge, where the clock generator's RC delay times it, 0.2 ns before
+* it and 0.8 ns after it, while the latch settles. The other seven are moved past the record.
+tran 10n 2.2u 0 20n
+meas tran ckc_rise when v(xdut.ckc)=$&threshold rise=2
+let ckc_ns = 1e9*ckc_rise - 1000
+if ckc_ns lt 3
+  echo "CKC rose $&ckc_ns ns after CLK, before the guides"
+  quit 1
+end
+if ckc_ns gt 11
+  echo "CKC rose $&ckc_ns ns after CLK, past the guides"
+  quit 1
+end
+echo "ckc_ns = $&ckc_ns"
+let lead_delay = (ckc_ns - 2.1)*1e-9
+let near_delay = (ckc_ns - 1.1)*1e-9
+let edge_delay = (ckc_ns - 0.2)*1e-9
+let latch_delay = (ckc_ns + 0.8)*1e-9
+alter @vstep2[pulse] = [ 0 1 $&lead_delay 0.1n 0.1n 0.3n 1u ]
+alter @vstep3[pulse] = [ 0 1 $&near_delay 0.1n 0.1n 0.3n 1u ]
+alter @vstep4[pulse] = [ 0 1 $&edge_delay 0.1n 0.1n 0.3n 1u ]
+alter @vstep5[pulse] = [ 0 1 $&latch_delay 0.1n 0.1n 0.3n 1u ]
+alter @vstep6[pulse] = [ 0 1 1 0.1n 0.1n 0.3n 1u ]
+alter @vstep7[pulse] = [ 0 1 1 0.1n 0.1n 0.3n 1u ]
+alter @vstep8[pulse] = [ 0 1 1 0.1n 0.1n 0.3n 1u ]
+alter @vstep9[pulse] = [ 0 1 1 0.1n 0.1n 0.3n 1u ]
+alter @vstep10[pulse] = [ 0 1 1 0.1n 0.1n 0.3n 1u ]
+alter @vstep11[pulse] = [ 0 1 1 0.1n 0.1n 0.3n 1u ]
+alter @vstep12[pulse] = [ 0 1 1 0.1n 0.1n 0.3n 1u ]
+destroy all
+
 tran 10n 293.5u 0 20n
 set wr_singlescale
 set wr_vecnames

@@ -37,11 +37,14 @@ Xref2 vdd 0 vrefp vrefn vcm d db p2 p2b p1 p1b ref2p ref2n ref_switches
 
 * RUN
 * States are read late in P1 of cycles 14, 16, ... 28, once both output common modes have
-* settled after the reset.
+* settled after the reset. The run ends with P1 of cycle 28.
+* KLU takes about a third off the run and leaves the offsets as with the default solver. It
+* mis-solved the trim DAC's tree of off switches in a DC sweep, and there is no DAC here.
+.option klu
 .control
 set num_threads=1
 save v(out1p) v(out1n) v(out2p) v(out2n)
-tran 10n 29u 0 20n
+tran 10n 28.5u 0 20n
 let s1 = v(out1p) - v(out1n)
 let cm1 = (v(out1p) + v(out1n))/2
 let cm2 = (v(out2p) + v(out2n))/2

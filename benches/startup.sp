@@ -23,8 +23,8 @@ Cbit bit 0 50f
 
 * RUN
 * The ramp ends at 10 us.
-* KLU cuts the run time by a fifth here. The other decks keep the default solver, because KLU
-* mis-solved the trim DAC's tree of off switches in a DC sweep.
+* KLU cuts the run time by a fifth here. The trim DAC's DC sweep keeps the default solver,
+* because KLU mis-solved its tree of off switches there.
 .option klu
 * bypass skips devices whose terminals have not moved, most of them in the static trim DAC and
 * bias.

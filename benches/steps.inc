@@ -1,7 +1,7 @@
 * TIME-STEP GUIDES
 * Runs in which the comparator decides include these, and the CAL bench, whose figure is the
-* difference of two runs. In the other integrator benches they made a cycle cost three times
-* the CPU time.
+* difference of two runs. The modulator deck keeps four of them around its own CKC edge. In the
+* other integrator benches they made a cycle cost three times the CPU time.
 * ngspice once took 0.5 ns steps across the comparator's regeneration, and a sixth of the
 * decisions went the wrong way. The edges of these sources, from 2 to 12 ns after each rising
 * clock edge, are breakpoints that keep the step short while the comparator decides at any

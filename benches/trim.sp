@@ -34,11 +34,15 @@ Xload vdd 0 out1p out1n x2load_p x2load_n out2p out2n out2p out2n cmfb_load vcm 
 .ic v(xp)=0.4 v(xn)=0.4 v(cmfb_dut)=0.67 v(x2load_p)=0.4 v(x2load_n)=0.4 v(cmfb_load)=0.63
 
 * RUN
-* States are read late in P1 of cycles 14 to 21, 24 to 31, 34 to 41 and 44 to 51.
+* States are read late in P1 of cycles 14 to 21, 24 to 31, 34 to 41 and 44 to 51, and the run
+* ends with P1 of cycle 51.
+* KLU takes about a third off the run. It mis-solved the trim DAC's tree of off switches in a DC
+* sweep, but in this transient it gives the offsets of the default solver at every code.
+.option klu
 .control
 set num_threads=1
 save v(out1p) v(out1n) v(out2p) v(out2n)
-tran 10n 52u 0 20n
+tran 10n 51.5u 0 20n
 let s1 = v(out1p) - v(out1n)
 let cm1 = (v(out1p) + v(out1n))/2
 let cm2 = (v(out2p) + v(out2n))/2

@@ -80,8 +80,9 @@ KLU in place of the default solver
 KLU cut a modulator run by a fifth and left its bitstream means as before. Set for every deck,
 it also turned the trim DAC's DC sweep into steps from 1.2 to 2.8 mV at tt and a code 0 at
 0 V at ss_cold, where the default solver gives 2.0 mV steps at every corner: the tree of off
-switches leaves high-impedance nodes that KLU solved badly. KLU now stands only in the two
-whole-modulator decks.
+switches leaves high-impedance nodes that KLU solved badly. KLU first stood only in the two
+whole-modulator decks; the integrator benches took it later ("KLU in the integrator benches"),
+and the DC sweep keeps the default solver.
 
 Offset shift in CAL
 -------------------
@@ -379,3 +380,242 @@ The last two take something from the transistor run and only show the cause; nei
 the bench, where the model's parameters come from block runs alone. A two-count difference
 needs no fault in either; two loops whose DC errors differ by 0.03 % FS can land one count
 either side of the input. The row stands in signoff/pending.
+
+KLU in the integrator benches
+-----------------------------
+
+An offset run spends about 95 % of its CPU time in the transient, 2 to 3 % in the operating
+point and under 2 s loading the kit. A first-integrator cycle takes 160 to 180 accepted time
+points and about 48 rejected ones. Of the accepted points, about 60 fall in the 50 ns after P1
+starts, 54 in the 50 ns after P2 starts and 18 around the bit change before P1 (offset bench
+only). The other 39 sit at the 20 ns step limit. Device loading takes 60 % of the transient,
+and the default solver's factor and solve take 35 %.
+
+The offset, charge-gain and trim benches now use KLU. They keep their time points within 2 %
+and print the same figures as with the default solver. In the offset bench the largest shift
+was 0.11 uV of offset and 0.008 mV of common-mode error (4 samples at tt, 2 at ss_cold and
+ff_hot). That is well under the 2 to 6 uV and 0.3 to 0.4 mV that the same runs move between
+20 ns and 10 ns step limits. The charge-gain and trim figures agreed to six digits at every
+corner run. The trim DAC's tree of off switches, which KLU mis-solved in a DC sweep, gives the
+same offset at every code in this transient at all three corners.
+
+===========  =======  ======================  ===========  ======
+bench        corner   CPU s, default solver   CPU s, KLU   change
+===========  =======  ======================  ===========  ======
+offset       tt       47.8, 52.7              33.3, 35.8   -31 %
+offset       ss_cold  44.4, 47.3              32.7, 31.0   -30 %
+charge gain  tt       240                     141          -41 %
+charge gain  ss_cold  190                     104          -45 %
+trim         tt       115                     73           -36 %
+trim         ss_cold  99                      72           -27 %
+trim         ff_hot   96                      63           -34 %
+===========  =======  ======================  ===========  ======
+
+Each pair ran side by side under the same load. The offset rows are two samples each.
+
+The windows stay where they are. At ss_cold a window from cycle 13 would have read 11.1 mV of
+common-mode error in the offset bench, against 8.1 mV from cycle 14.
+
+Ends of the integrator runs
+---------------------------
+
+The offset and trim runs went on to 29 and 52 us, half a cycle past the last state they read,
+late in P1 of cycles 28 and 51. They now end with that P1, at 28.5 and 51.5 us. This saves
+about 90 of 5,240 accepted points in an offset run and leaves every figure as it was. The
+charge-gain run keeps its 30 us, since it reads the virtual-ground error 20 ns before P2 of
+cycle 29 ends.
+
+Step limit and solver settings in the integrator benches
+--------------------------------------------------------
+
+About a fifth of the accepted points sit at the 20 ns step limit, so we tried larger limits
+and two other settings in the offset bench at tt, 2 samples. We measured the resolution by
+running 10 ns against 20 ns. That moved the offset by 6.3 and 2.4 uV and the common-mode error
+by 0.39 and 0.31 mV.
+
+============  ===============  =============  =============  ===========  =======
+setting       accepted points  offset, uV     cm error, mV   CPU s        solver
+============  ===============  =============  =============  ===========  =======
+20 ns, kept   5,150 / 5,200    205.5 / 178.1  4.70 / 2.15    32.3 / 34.9  KLU
+10 ns         6,446 / 6,521    199.3 / 175.8  4.32 / 2.45    51.6 / 60.7  default
+40 ns         4,613 / 4,660    186.3 / 176.7  4.65 / 2.89    32.1 / 33.3  KLU
+100 ns        4,432 / 4,489    197.2 / 159.6  4.14 / 4.17    44.2 / 46.0  default
+method=gear   7,683 / 7,966    162.1 / 150.2  4.22 / 3.06    53.8 / 59.8  KLU
+itl4=30       5,150 / 5,200    205.5 / 178.1  4.70 / 2.15    34.6 / 33.9  KLU
+============  ===============  =============  =============  ===========  =======
+
+The solver moves neither figure, so the rows compare across it. The 10 and 100 ns runs went
+on to 29 us, half a cycle longer. Rows with different solvers did not run side by side, so
+their CPU seconds do not compare.
+
+The 40 and 100 ns limits moved the offset by up to 19 uV and the common-mode error by up to
+2.0 mV, beyond the resolution, and 40 ns saved no CPU time, so the limit stays at 20 ns. Gear
+integration took half as many points again and moved the offsets by about 40 uV. itl4=30 gave
+the same points and iterations, so the rejected points are rejected for truncation error, not
+for Newton failures. Neither setting was kept.
+
+Cost of the model benches
+-------------------------
+
+One calibration run at tt in the high range took 87 CPU seconds and one spectrum run 82, each
+run through signoff sim beside other simulations. The block runs take three
+quarters of it. The split of one calibration run, from the cpu figures of blocks.log and
+noise.log and Verilator's own count:
+
+======================================  ===========  ===============================
+part                                    CPU seconds  time points
+======================================  ===========  ===============================
+first integrator block run, 26.5 us     38           4,699, 177 a cycle
+second integrator block run, 23 us      11           3,847, 167 a cycle
+comparator block run, five trials       13           about 1,240 a 1.05 us trial
+trim DAC DC sweep                       0.8          64 codes
+noise estimate, three runs              3.8          200 frequencies a network
+Verilator build                         8
+calibration model, 2 x 4.2 M cycles     7.5
+spectrum model, 550,000 cycles          0.9
+signoff and Python                      about 5
+======================================  ===========  ===============================
+
+In the first integrator's run two thirds of the time points fall within 50 ns after a clock
+edge, and the 20 ns step limit sets most of the rest. Each ngspice run also spends 1 to 4 s
+reading and expanding the kit's models and the cells. The first and second block runs end
+50 ns after their last state is read, and save only the two outputs they read.
+
+Step limits and tolerances of the integrator block runs
+-------------------------------------------------------
+
+We took each block figure's resolution as its largest move when the run was made tighter, with
+reltol at 5e-4 or the step limit at 10 ns, at tt in the high range. Cheaper settings were then
+judged against it:
+
+======================  =================  ===============  ======================================
+run                     CPU                figure           move against its resolution
+======================  =================  ===============  ======================================
+first, 50 ns limit      12 % fewer points  reference_gain   9.8e-5 against 3.9e-5
+first, trtol 14         27 % less          input_gain       1.1e-4 against 3.7e-6
+first, bypass           28 % less          trim_step_uv     1.32 against 0.06 uV
+first, gear             43 % more          offset1_uv       -37 against 34 uV, and dearer
+first, no KLU           45 % more          all              none, but dearer
+second, 50 ns limit     21 % less          leak2            6.3e-5 against 4.6e-5
+second, trtol 14        38 % less          settling2        1.1e-3 against 4.4e-4
+======================  =================  ===============  ======================================
+
+Every cheaper setting moved a figure past its resolution, so the decks keep their settings.
+The resolutions themselves are coarse. offset1_uv read 221 uV at the default reltol, 187 uV at
+5e-4 and 184 uV with gear, and the second integrator's fit residual fell from 5.6e-5 to 1.2e-6
+at 5e-4, so at the default tolerances the late shares and offsets are partly numerical. Run
+through the calibration model, the parameters of the tighter first runs moved residual_uv from
+28.2 to 31.1 and 26.2 uV, and code_distance stayed 0.
+
+Comparator block run with KLU
+-----------------------------
+
+The comparator's block run now uses KLU and a 50 ns step limit, where the default solver and
+the 10 ns limit that the tran step implied ran before. Three pairs of runs side by side at tt
+took 12.2 CPU seconds in place of 13.1, with 28,790 in place of 29,469 Newton iterations. Every
+trial decided as before at tt, ss_cold and ff_hot. With the search taken to 1/32 mV, both
+decks found the same thresholds at tt (0.016 mV after a low decision, 0 after a high one). The
+model's parameter files came out the same at all three corners.
+
+Model code at -O2
+-----------------
+
+Verilator builds its C++ at -Os. With OPT_FAST=-O2 the model's own code took 2.7 CPU seconds
+for each calibration sign in place of 3.7, and the build 8.3 s in place of 8.0, in three
+builds and runs of each side by side. Every model output, the calibration counts and the
+spectrum bench's records, came out byte for byte the same. The run-time library at -O2 made
+the build 1.3 s longer for another 0.5 s off each sign, so it stays at -Os. At -O0 the
+library built 2 s faster and ran five times slower. The build stays on one job and the model
+on one thread.
+
+Time-step guides on the CKC edge
+--------------------------------
+
+The eleven guide pulses cover 2 to 12.4 ns after every rising clock edge, so that CKC rises
+among them at any corner. At one corner, though, CKC rises at one point of the cycle: 5.50 ns
+at tt, 7.84 ns at ss_cold and 4.29 ns at ff_hot. In 30 us modulator runs at tt the pulses made
+370 accepted time points and 1,677 Newton iterations a cycle, against 170 and 1,105 with no
+guides at all, where five of 25 decisions went the wrong way and the step across the CKC edge
+was 0.5 ns.
+
+The modulator deck now runs two cycles with all eleven pulses, finds where CKC crosses half the
+supply in the second, and keeps four pulses for the record: 2.1 and 1.1 ns before that point,
+while the clock generator's last RC delay times the edge, 0.2 ns before it and 0.8 ns after it,
+while the latch settles. `alter` moves the other seven past the end of the record. The tracking
+and modulator benches share the deck.
+
+=======  ===============================  ==========================  ========================
+corner   Newton iterations, 30 us run     step across CKC, 30 us run  same, 293.5 us runs
+=======  ===============================  ==========================  ========================
+tt       50,302 (eleven), 43,346 (four)   0.007 (eleven), 0.045       median 0.046, max 0.127
+ss_cold  48,634 (eleven), 42,677 (four)   0.12 (eleven), 0.067        median 0.067, max 0.152
+ff_hot   42,543 (four)                    0.043                       median 0.043, max 0.071
+=======  ===============================  ==========================  ========================
+
+Steps are in ns, and the four-pulse runs include their two-cycle run, about 3,700 iterations,
+which a full run spends once. In a tenth of the cycles at ss_cold, and in fewer at tt, CKC rose
+up to 0.5 ns earlier than in the others, which the eleven pulses never showed, so the edge's
+timing is partly numerical once the steps before it grow. The step across those early edges
+was 0.12 to 0.15 ns, the same as across every edge at ss_cold with the eleven pulses. Four or
+five pulses at the whole nanoseconds around the edge, or a first pulse 3.1 ns before it, gave
+the same early edges at ss_cold.
+
+The first placement failed. Its two-cycle run had only three 50 ps pulses and a latch pulse,
+placed for tt, and found the edge at 5.46 ns where it lies at 5.50. The record kept those four
+pulses from 0.25 ns before that point, and in a full run at tt CKC rose as early as 4.93 ns in a
+few cycles, outside the pulses, with steps of up to 0.59 ns across it, and two decisions went
+the wrong way. The two-cycle run now has all eleven pulses, and the record keeps pulses over the
+RC delay before the edge.
+
+The six modulator runs (three corners, both ranges) and the six tracking runs at tt made no
+wrong decision. The bitstreams part from those of the eleven pulses within the first cycles
+after RST, as any change of step does, so the 256-cycle means land a count either way and the
+transistor DC error free of count steps moves with the pattern. At tt in the high range it read
+0.104 % FS with the eleven pulses, 0.132 with the failed placement and 0.159 with the four
+pulses, so it resolves to about 0.05 % FS. The model's is 0.134 % FS there, and
+model_dc_agreement read 0.030, 0.002 and 0.025 % FS in those runs. One count of the mean and
+0.05 % FS of the DC error are the resolutions we judge these figures by.
+
+Search trials and step limits of the comparator bench
+-----------------------------------------------------
+
+One comparator run at tt spent 97 % of its 40 CPU seconds in its 15 transients. Reading the
+models took 1.0 s and the operating points 0.3 s. The search after a high decision ended in a
+0.06 mV bin, finer than the 0.16 mV floor at reltol 1e-4, so it now makes 4 trials in place of
+6 and ends in a 0.25 mV bin. Each trial now ends 25 ns after the second clock edge in place of
+50 ns, which left every figure unchanged at tt. The last run limits its step to 10 ns in place
+of 1 ns. Its timings stay within 0.011 ns of a run limited to 0.1 ns at all three corners, as
+they did before.
+
+A run now takes 32 CPU seconds in place of 40 (tt sample 1, both run at the same time). Over
+the nominal run and two samples at each corner, the thresholds moved by 0.094 mV at most and
+the times by 0.008 ns. Against searches of 12 and 10 trials the threshold after a high
+decision reads within 0.078 mV, where it read within 0.016 mV, and the hysteresis, which lies
+near zero, now reads 0.125 mV at least in place of 0.031 mV, against its row's 1 mV.
+
+Comparator bench without the step guides
+----------------------------------------
+
+Without the guides a comparator run cost about a tenth less. Searches with 0.02 mV bins showed
+the thresholds moved by 0.02 mV at most at tt and ss_cold sample 1. At ff_hot sample 1 both
+thresholds moved by 0.12 mV in opposite directions, and the hysteresis went from -0.04 to
+-0.28 mV. The bench keeps the guides.
+
+Cheaper guides in the CAL bench
+-------------------------------
+
+The CAL bench's two runs take the same steps only where breakpoints set them. One run at tt
+took 143 CPU seconds with the eleven pulses and 92 without, so here they cost about half as
+much again. Its offset at VCM read 308, 447, 415 and 275 uV with the eleven pulses, no guide,
+and a corner every 1 ns or every 0.5 ns (tt sample 2), and the shift read 0.19, 6.4, 4.4 and
+6.4 uV. Dropping the pulses from 10 to 12 ns left P1 unguided at ff_hot and moved cm_error from
+2.42 to 1.71 mV. Dropping the 4 ns pulse moved cm_error at tt sample 1 from 4.02 to 4.22 mV.
+Dropping only the 10 ns pulse moved the shift at ss_cold sample 2 from 0.10 to 0.44 uV and saved
+1 % of the CPU time. At ff_hot sample 2 a tighter Newton tolerance alone moved the shift from
+0.30 to 0.07 uV, so the figure there resolves to about 0.2 uV. The eleven pulses stay.
+
+The CAL offset itself moved by up to 140 uV with the step pattern inside 2 to 13 ns. The
+offset bench runs without guides, so its figures may carry a numerical part of that order;
+that bench's own resolution test (a 10 ns against a 20 ns step limit) moved them by 2 to 6 uV,
+and it was not run with the guides.
+

@@ -6,8 +6,11 @@ import numpy as np
 from dogwatch.spice import SimulationError
 
 MODEL = "model/dogwatch_modulator.sv"
+# Verilator's default is -Os. The model's own code at -O2 took a quarter off the calibration
+# bench's model runs for a quarter of a second more build, with the same output. The run-time
+# library stays at -Os, since at -O2 it added more to the build than it took off the runs.
 VERILATOR_FLAGS = ["--binary", "--timing", "-j", "1", "-Wall", "-Wno-DECLFILENAME",
-                   "-Wno-UNUSEDSIGNAL", "-Wno-BLKSEQ", "-Wno-ZERODLY"]
+                   "-Wno-UNUSEDSIGNAL", "-Wno-BLKSEQ", "-Wno-ZERODLY", "-MAKEFLAGS", "OPT_FAST=-O2"]
 
 
 # VERILATOR

@@ -39,6 +39,12 @@ def state_record(slopes, cycles=40, drifts=None):
     return record
 
 
+def until(record, end):
+    """The record cut where the deck's run ends."""
+    keep = record["time"] <= end
+    return {name: values[keep] for name, values in record.items()}
+
+
 OFFSET_MODES = {"cm1": 0.0, "cm2": 0.0}
 GAIN_MODES = {f"{stage}_{load}_{sign}": 0.0 for stage in ("cm1", "cm2") for load in ("bare", "load")
               for sign in ("pos", "neg")}
@@ -167,6 +173,19 @@ def test_offset_short_record_fails(run_dir):
         post.offset()
 
 
+def test_offset_record_ending_with_the_last_p1(run_dir, capsys):
+    # the deck ends its run at 28.5 us, 50 ns after the last state
+    write(run_dir, "states.txt", until(state_record({"s1": -0.2e-3}, drifts=OFFSET_MODES), 28.5e-6))
+    post.offset()
+    assert figures(capsys)["offset_uv"] == pytest.approx(1000.0, rel=1e-6)
+
+
+def test_offset_record_ending_before_the_last_state_fails(run_dir):
+    write(run_dir, "states.txt", until(state_record({"s1": -0.2e-3}, drifts=OFFSET_MODES), 28.44e-6))
+    with pytest.raises(ValueError, match="not inside the record"):
+        post.offset()
+
+
 def test_charge_gain_change(run_dir, capsys):
     slopes = {"s_bare_pos": -0.02, "s_bare_neg": 0.02,
               "s_load_pos": -0.0199, "s_load_neg": 0.0199}
@@ -282,6 +301,20 @@ def test_trim_step_and_charge(run_dir, capsys):
     assert values["offset_code32_uv"] == pytest.approx(0.0, abs=1e-3)
     assert values["charge_code63_fc"] == pytest.approx(0.2e-12 * 3100e-6 * 1e15, rel=1e-3)
     assert values["cm_error_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trim_record_ending_with_the_last_p1(run_dir, capsys):
+    # the deck ends its run at 51.5 us, 50 ns after the last state
+    slopes = [-0.2 * (code - 32) * 100e-6 for code in post.TRIM_CODES]
+    write(run_dir, "states.txt", until(segment_record(slopes), 51.5e-6))
+    post.trim()
+    assert figures(capsys)["step_uv"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_trim_record_ending_before_the_last_state_fails(run_dir):
+    write(run_dir, "states.txt", until(segment_record([0.0] * len(post.TRIM_CODES)), 51.44e-6))
+    with pytest.raises(ValueError, match="not inside the record"):
+        post.trim()
 
 
 def test_trim_common_mode_error(run_dir, capsys):

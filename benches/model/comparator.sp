@@ -2,6 +2,9 @@ dogwatch_adc comparator threshold for the model
 * At the default reltol the thresholds moved by up to 1 mV between runs with 0.1 ns and 1 ns
 * steps; at 1e-4 they stay within 0.16 mV.
 .option reltol=1e-4
+* KLU and a 50 ns step limit between the edges took 7 % off the run and left every trial's
+* decision as it was at tt, ss_cold and ff_hot.
+.options klu
 .csparam thr={vdd/2}
 Vsupply vdd 0 {vdd}
 .include benches/clock.inc
@@ -90,7 +93,7 @@ repeat 3
   alter @vinn_src[pwl] = [ 0 $&pn 0.5u $&pn 0.502u $&tn ]
   let d_prior = -1
   let d_trial = -1
-  tran 10n 1.05u
+  tran 10n 1.05u 0 50n
   meas tran d_prior find v(d) at=0.9u
   meas tran d_trial find v(d) at=1.04u
   let measured = (d_prior gt -0.5) * (d_trial gt -0.5)
@@ -139,7 +142,7 @@ repeat 2
   alter @vinn_src[pwl] = [ 0 $&pn 0.5u $&pn 0.502u $&tn ]
   let d_prior = -1
   let d_trial = -1
-  tran 10n 1.05u
+  tran 10n 1.05u 0 50n
   meas tran d_prior find v(d) at=0.9u
   meas tran d_trial find v(d) at=1.04u
   let measured = (d_prior gt -0.5) * (d_trial gt -0.5)
