@@ -24,17 +24,19 @@ check: test lvs-klayout signoff
 modulator: setup
 	signoff sim signoff/dogwatch.toml tracking --corner tt
 
-# CPU seconds a cycle of one whole-modulator run at tt, 293.5 cycles from RST. Run it on an idle
-# machine. signoff sim exits 1 while a row of the bench is unmeasured (model_agreement until the
-# model exists), so the run is judged by its bitstream figure instead.
+# CPU seconds a cycle of one transistor modulator run at tt, high range, half scale: the two
+# cycles that place the step guides and the 293.5 cycles from RST. Run it on an idle machine.
+# The run is judged by its bitstream figure, not by signoff sim's exit status, which also
+# judges rows written for other levels.
 cycle-time: setup
 	$(PYTHON) -c "import resource, subprocess, sys; \
-	run = subprocess.run(['signoff', 'sim', 'signoff/dogwatch.toml', 'modulator', '--corner', 'tt', \
-	'--at', 'lowrange=0', '-j', '1', '--out', 'build/cycle-time'], capture_output=True, text=True); \
+	run = subprocess.run(['signoff', 'sim', 'signoff/dogwatch.toml', 'tracking', '--corner', 'tt', \
+	'--at', 'lowrange=0', '--at', 'level=0.5', '-j', '1', '--out', 'build/cycle-time'], \
+	capture_output=True, text=True); \
 	print(run.stdout + run.stderr, end=''); \
-	'mean_error_pct=' in run.stdout or sys.exit('the modulator run printed no bitstream figure'); \
+	'error_pct=' in run.stdout or sys.exit('the modulator run printed no bitstream figure'); \
 	usage = resource.getrusage(resource.RUSAGE_CHILDREN); \
-	print(f'cpu_s_per_cycle = {(usage.ru_utime + usage.ru_stime) / 293.5:.2f}')"
+	print(f'cpu_s_per_cycle = {(usage.ru_utime + usage.ru_stime) / 295.7:.2f}')"
 
 # LAYOUT
 # The kit's KLayout device cells draw only with gdsfactory 8.5.0, in a venv that sees the

@@ -97,7 +97,7 @@ Operating conditions
 Results
 -------
 
-Every figure below is from the clean-clone .ci/run of commit 22af9f6 with an empty HOME. The
+Every figure below is from the clean-clone .ci/run of commit 60ad00e with an empty HOME. The
 first integrator is simulated as extracted from its layout (capacitance only) and the other
 blocks as schematics, with ngspice 45 at tt, ss_cold and ff_hot. Model figures come from the
 real-number model with parameters from block runs at the same corner. RTL and flow figures
@@ -114,7 +114,7 @@ Rows missed
   Noise). A sizing study of the first OTA reached 64.8 uV on the schematic at ff_hot in the
   high range, against 82.8 uV for the schematic as it stands and 36 uV budgeted.
 - model_agreement. Two counts (1.56 % FS) at ss_cold in the low range and one count or less
-  elsewhere. The DC errors free of count steps agree within 0.04 % FS at every corner
+  elsewhere. The DC errors free of count steps agree within 0.06 % FS at every corner
   (model_dc_agreement); the two bitstreams part within the first 47 cycles, so the count that
   each 256-cycle mean lands on is left to chance.
 - startup. 38.3 us at tt, and no figure at ss_cold and ff_hot, where both integrators' common

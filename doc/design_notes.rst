@@ -416,6 +416,15 @@ Each pair ran side by side under the same load. The offset rows are two samples 
 The windows stay where they are. At ss_cold a window from cycle 13 would have read 11.1 mV of
 common-mode error in the offset bench, against 8.1 mV from cycle 14.
 
+In the clean-clone runs of 134e3b6 and of the tree with KLU, 43 of the 48 offset samples read
+within 3 uV of each other (the median moved 0.001 uV), but five moved by 8 to 37 uV, the most
+at ff_hot sample 5 (198.2 against 234.8 uV), where the common-mode error moved from 3.31 to
+2.08 mV. Rerunning that sample's deck by hand with signoff's own settings and a 10 ns step
+limit read 113.8 uV with the default solver and 150.0 uV with KLU, and sample 10 read 402.1 and
+432.5 uV with KLU at 20 and 10 ns. At ff_hot, then, a single sample's offset resolves only to
+tens of uV and its common-mode error to about 1.5 mV, and the solver's moves lie inside that.
+offset_pretrim, the 3-sigma figure over 16 samples, read 850.5 and 843.2 uV in the two runs.
+
 Ends of the integrator runs
 ---------------------------
 

@@ -48,7 +48,7 @@ whether that run exists in this tree.
      - moderate
      - The loop is written in charge, so x1 gains 0.2 (u - y) in both ranges.
      - modulator (model_agreement, model_dc_agreement) at lowrange = 1, every corner. Built;
-       the DC errors agree within 0.04 % FS.
+       the DC errors agree within 0.06 % FS.
    * - R5
      - P1R made as a delayed copy of P1 stays on into P2 and shorts VREFP or VREFN to
        VCM through every reference plate.
@@ -82,7 +82,7 @@ whether that run exists in this tree.
      - Model and transistors start from RST with the same input and corner
        parameters.
      - modulator (model_agreement, model_dc_agreement). Built; the DC errors free of count
-       steps agree within 0.04 % FS, but the 256-cycle means still missed by two counts at
+       steps agree within 0.06 % FS, but the 256-cycle means still missed by two counts at
        ss_cold in the low range (design notes, "Model agreement on the 256-cycle mean").
    * - R10
      - At about 1.25 CPU seconds a cycle the transistor runs approach the 30 minute

@@ -149,19 +149,19 @@ bench, and every other block as its schematic, with ngspice 45 at the corners tt
 ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). Rows marked
 model come from the real-number model with parameters from block runs at the same corner,
 and its noise is an estimate. "Worst" is the worst corner, range or sample, and every figure
-below is from the clean-clone .ci/run of commit 22af9f6 with an empty HOME (doc/datasheet.rst
+below is from the clean-clone .ci/run of commit 60ad00e with an empty HOME (doc/datasheet.rst
 has every row).
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
 | bitstream_mean at half scale, both ranges | 1 % FS | 0.78 % FS (one count) | modulator |
 | model_agreement, same 256 cycles (model) | 1 % FS | 1.56 % FS (two counts) at ss_cold, low range; missed | modulator |
-| model_dc_agreement, free of count steps (model) | 0.2 % FS | 0.039 % FS | modulator, ff_hot |
+| model_dc_agreement, free of count steps (model) | 0.2 % FS | 0.054 % FS | modulator, tt, low range |
 | wrong_decisions, half-scale and tracking runs | 0 | 0 in all 12 runs | modulator, tracking |
 | dc_tracking at -3/4, 0 and +1/4 FS, both ranges | 1 % FS | 0.78 % FS (one count) | tracking, tt |
 | power at 1.8 V, 27 C | 2.5 mW | 0.82 mW | tracking, tt |
 | startup | 50 us | 38.3 us at tt; no figure at ss_cold and ff_hot, missed | startup |
-| offset_pretrim, 3 sigma over 16 mismatch samples | 1.5 mV | 0.85 mV | offset, ff_hot |
+| offset_pretrim, 3 sigma over 16 mismatch samples | 1.5 mV | 0.84 mV | offset, ff_hot |
 | offset_cm_settled | 10 mV | 8.6 mV | offset, ss_cold |
 | charge_gain_cp, change from 0 to 20 pF at X | 0.3 % | 0.158 % | charge_gain, ff_hot |
 | charge_gain_cm_settled | 10 mV | 8.6 mV | charge_gain, ss_cold |
@@ -173,11 +173,11 @@ has every row).
 | cm_phase_margin_second | 45 deg | 80.8 deg | loop2, ff_hot |
 | clock_gap_p1_p2, s3_s5, s4_s5, p1r_p2 (R2, R5) | 3 ns | 5.62 ns | clock_gen, ff_hot |
 | trim_monotonic, 8 mismatch samples a corner | rising | rising in all 24 | trim_taps |
-| trim_step, input-referred | 85 to 115 uV | 93.8 uV (ff_hot) to 103.7 uV | trim |
+| trim_step, input-referred | 85 to 115 uV | 93.8 uV (ff_hot) to 103.75 uV | trim |
 | cal_input_shift, 4 samples a corner (R15) | 15 uV | 0.30 uV | calshift, ff_hot |
 | calshift_cm_settled and trim_cm_settled | 10 mV | 8.7 and 8.4 mV | calshift, trim, ss_cold |
 | comparator_offset, 3 sigma over 16 samples | 20 mV | 9.4 mV | comparator, ss_cold |
-| comparator_decision, 1 mV | 5 ns | 0.87 ns | comparator, ss_cold |
+| comparator_decision, 1 mV | 5 ns | 0.88 ns | comparator, ss_cold |
 | bit_delay after CLK rising (R21) | 10 ns | 7.9 ns | comparator, ss_cold |
 | bias currents | design value within 15 % | 9 % off (ibn2, ff_hot) | bias |
 | bias_vcmx | 0.35 to 0.45 V | 0.3999 V | bias |
@@ -232,46 +232,107 @@ code is in dogwatch/ and its tests are in tests/.
 
 ## Simulation time
 
-`make cycle-time` runs one whole-modulator run at tt (293.5 cycles from RST, high range) with
-`signoff sim` on one core and prints its CPU seconds a cycle. Run alone on this 8-core machine
-with the extracted first integrator, it printed 2.50 s a cycle for commit 5e9ba1a and, three and
-a half hours later, 4.02 s a cycle for commit d1cd71d. The circuit did not cause the
-difference. A 30 us run of the 5e9ba1a netlist took 100 CPU seconds with five other
-simulations beside it shortly after the first measurement, and 116 CPU seconds after the
-second, beside a run of the d1cd71d netlist that took 112, so the machine itself ran slower by
-then. The first landing's tree took 5.3 s a cycle on the schematic. The saving came from the
-design: a trim decoder of 122 in place of 264 MOSFETs (about a third of the CPU time), plain
-cascodes in the second OTA (a seventh), and ngspice's bypass option in the whole-modulator
-decks, judged by the wrong_decisions rows, which held at 0 in every run.
+CI runs `make check`. On this 8-core machine a clean-clone .ci/run with an empty HOME took
+2,400 s (40 minutes) for commit 60ad00e and 2,941 s (49 minutes) for commit 134e3b6, the tree
+before it, run one after the other. Both ended green with signoff/dogwatch.toml at SIGNOFF OPEN,
+44 of 48 spec items passed and the same four rows failing, all in signoff/pending. Machines of
+the project's kind differ a good deal: on other machines 134e3b6 took 127 minutes and 22af9f6,
+with the same circuits, 88.
 
-The clean-clone .ci/run of commit 86380e2 landed in 3,236 s (54 minutes) on the landing
-machine, and the same tree took about 67 minutes here. The clean-clone .ci/run of commit
-22af9f6, which adds the model, calibration, spectrum, logic and flow benches and two planted
-faults, took 5,259 s (88 minutes) here and ended green. What costs the time, in the order signoff starts the runs:
+### Where the time goes
 
-- The twelve whole-modulator runs, about 22 minutes each under full load; the six half-scale
-  runs now run the block runs and the model after the transistors, which adds about two
-  minutes to each. The first wave ended 34 minutes in.
-- The offset row's 48 mismatch runs, the charge-gain runs, the CAL row's 12 runs and the
-  loop benches.
-- The model benches: six calibration runs (block runs, the noise estimate, Verilator and
-  about 9 M model cycles, 2.5 to 3 minutes each), six spectrum runs of about the same cost,
-  the logic bench (about one CPU minute) and the flow (about three).
-- The comparator's 51 runs, and the planted faults, of which the trim string's reruns the six
-  calibration runs.
+Wall time of each bench's runs, summed over its runs, from the run folders of the two
+clean-clone runs on this machine, with all 8 cores busy.
 
-The integrator benches without a comparator (offset, charge gain, trim) no longer carry the
-eleven time-step guides, which made each of their cycles cost three times the CPU time (design
-notes, "Time-step guides in the integrator benches"); the charge-gain run at ss_cold took 7.9
-minutes in place of 12.
+| bench | runs | 134e3b6, run-minutes | 60ad00e, run-minutes |
+|---|---|---|---|
+| modulator (transistors, then block runs and the model) | 6 | 82.1 | 56.0 |
+| tracking | 6 | 70.5 | 48.8 |
+| offset | 48 | 47.7 | 30.0 |
+| comparator | 51 | 38.6 | 33.2 |
+| calshift | 12 | 33.0 | 35.8 |
+| charge_gain | 3 | 14.8 | 7.9 |
+| spectrum | 6 | 9.2 | 9.4 |
+| calibration | 6 | 9.0 | 8.9 |
+| startup | 3 | 9.0 | 7.1 |
+| trim | 3 | 6.5 | 4.0 |
+| flow, loop, clock_gen, logic, trim_taps, loop2, bias | 38 | 5.5 | 4.9 |
+| all spec runs | 182 | 326.1 | 246.2 |
+| spec group, wall | | 2,469 s | 1,861 s |
+| planted faults, wall | 3 | 280 s | 372 s |
+| whole .ci/run, wall | | 2,941 s | 2,400 s |
 
-Two cheaper settings were tried and dropped. An evenly spaced time-step guide took a third off
-the whole-modulator runs but made one wrong decision at ff_hot (design notes, "Evenly spaced
-time-step guide"). ngspice's bypass option took a fifth off an offset run but moved its offset
-from 129 to 464 uV in one mismatch sample and from 133 to 77 uV in another (plain ngspice runs
-of two tt samples, side by side), so the integrator benches run without it. The comparator's
-trials now set their input by altering two sources, in place of a reset that read the kit's
-models again, which took 27 % off each of its runs.
+The calshift, spectrum, calibration and startup decks did not change, so their rows show how
+far one run's time moves with the load, about a fifth. The planted faults run after the spec
+group, the trim string's fault as six calibration runs two at a time; they took 4.6 and 6.1
+minutes in the two runs with the same calibration bench. The setup, tests, layout, KLayout LVS
+and the two small configurations take the other three minutes.
+
+### Cost of one run
+
+CPU seconds of one run at tt through `signoff sim`, the two trees side by side with nothing
+else running, and wall minutes of the same run in the clean-clone runs beside seven others.
+Accepted time points a cycle come from the runs' records. Rejected points, from ngspice's own
+count in 30 us modulator runs at tt, were 46 a cycle with the eleven guides and 51 with four
+(the two-cycle run included), and about 48 a cycle in the offset bench, where an itl4 of 30
+changed nothing, so they are rejected for truncation error.
+
+| run at tt | CPU s alone, 134e3b6 | CPU s alone, 60ad00e | minutes beside seven others, 134e3b6 | same, 60ad00e | accepted points a cycle, 134e3b6 | same, 60ad00e |
+|---|---|---|---|---|---|---|
+| tracking, level 0.5 | 617 | 529 | 10.74 | 7.78 | 368 | 243 |
+| modulator (transistors, block runs, model) | 848 | 729 | 13.32 | 9.54 | 368 | 243 |
+| offset, one sample | 55 | 37 | 1.11 | 0.58 | 181 | 181 |
+| comparator, one sample or nominal | 46 | 36 | 0.78 | 0.66 | - | - |
+| calshift, one sample | 161 | 162 | 2.71 | 2.93 | 356 | 356 |
+| charge_gain | 311 | 200 | 4.73 | 2.57 | 158 | 158 |
+| trim | 114 | 70 | 2.31 | 1.38 | 161 | 161 |
+| calibration, high range | 100 | 119 | 1.53 | 1.45 | - | - |
+| spectrum, high range | 107 | 107 | 1.45 | 1.62 | - | - |
+
+The tracking run made alone was at half scale, the one in CI at level 0. Each alone figure is
+the CPU time of one `signoff sim` call, which also extracts the drawn cell, divided by its runs
+(two samples of offset and calshift, two samples and the nominal run of the comparator). The
+pair of calibration runs shows how far one pair can spread: its first-integrator block run,
+the same deck in both trees, took 43 CPU seconds in one and 66 in the other.
+
+### What changed
+
+- The modulator deck, shared by the modulator and tracking benches, keeps four of the eleven
+  time-step guides, on its own corner's CKC edge, which a two-cycle run finds first (design
+  notes, "Time-step guides on the CKC edge"). A cycle takes 243 accepted time points in
+  place of 368. wrong_decisions stayed 0 in all twelve runs; bitstream_mean and dc_tracking
+  moved by a count at most (their resolution) and model_dc_agreement from 0.039 to 0.054 % FS,
+  inside the 0.05 % FS that the transistor DC error moves with the bit pattern.
+- The offset, charge-gain and trim benches use KLU, and the offset and trim runs end with the
+  P1 of their last state (design notes, "KLU in the integrator benches"). charge_gain and trim
+  figures came out identical; 43 of 48 offset samples read within 3 uV, five moved by 8 to
+  37 uV, inside what a 10 ns step limit moves them at ff_hot, and offset_pretrim read 843.2
+  against 850.5 uV.
+- The comparator's search after a high decision makes 4 trials in place of 6, each trial ends
+  25 ns earlier, and the last run limits its step to 10 ns (design notes, "Search trials and
+  step limits of the comparator bench"). The thresholds moved by 0.094 mV at most and the
+  times by 0.008 ns; the hysteresis now reads to 0.3 mV against its row's 1 mV.
+- The comparator's block run for the model uses KLU with a 50 ns step limit, and Verilator
+  builds the model's own code at -O2. Every model parameter and output came out the same.
+
+Trials that moved a figure were dropped: a 40 or 100 ns step limit or gear integration in the
+integrator benches, cheaper guides in the CAL bench, step limits, trtol or bypass in the
+integrator block runs, no guides in the comparator bench, and a first placement of the
+modulator's guides that made two wrong decisions (design notes). Earlier rounds dropped an
+evenly spaced guide in the modulator deck, which made one wrong decision at ff_hot, and
+ngspice's bypass option in the integrator benches, which moved one offset sample from 129 to
+464 uV (plain ngspice runs of two tt samples, side by side). Before this
+round, a trim decoder of 122 in place of 264 MOSFETs, plain cascodes in the second OTA and
+ngspice's bypass option in the whole-modulator decks had taken the first landing's 5.3 CPU
+seconds a modulator cycle to about 2.5, and the integrator benches had lost the guides, which
+made each of their cycles cost three times the CPU time.
+
+`make cycle-time` runs the tracking deck at tt at half scale on one core and prints its CPU
+seconds a cycle over the 295.7 cycles simulated. The same command, made by hand beside the
+134e3b6 tree's run with nothing else running, took 529 CPU seconds (1.79 s a cycle) against
+617 (2.10 s a cycle over 293.5 cycles). `make cycle-time` itself, run alone on commit 60ad00e's
+decks twenty minutes later, printed 2.27 s a cycle, so single timings on this machine drift by a
+quarter within the hour; compare trees only side by side.
 
 ## Open items
 
@@ -290,14 +351,26 @@ that list.
   ff_hot against 36 uV budgeted (design notes, "Noise of the first integrator"). One attempt
   is recorded.
 - model_agreement is missed by two counts at ss_cold in the low range, while the DC errors
-  free of count steps agree within 0.04 % FS; three variants are recorded (design notes,
+  free of count steps agree within 0.06 % FS; three variants are recorded (design notes,
   "Model agreement on the 256-cycle mean").
-- The clean-clone CI took 88 minutes here, over the 60 minute target and inside the 120 minute limit.
 - The extracted first integrator has a systematic offset of 148 to 306 uV at the crossings
   and 490 uV nominal at ff_hot in the block runs, from unequal couplings onto the floating C1L
   plates (design notes, "Systematic offset of the extracted core"). It lies inside the offset
   row and the trim's span.
-- `make noise-seeds` was not run in this round.
+- `make noise-seeds`, `make crossings` and `make cosim` were not run in this round. The
+  crossings were last run on commit d1cd71d, before the offset and trim benches took KLU, and
+  the d_cosim deck still carries all eleven time-step guides.
+- Numerical resolution, found while making the benches cheaper and not changed: at ff_hot one
+  offset sample read 198 uV with a 20 ns step limit and 114 uV with 10 ns, so single samples
+  there resolve only to tens of uV; the CAL bench's offset at VCM moved by up to 140 uV with the
+  step pattern between 2 and 13 ns, though its shift, a difference of two runs on one pattern,
+  holds to about 0.2 uV; in the modulator runs CKC rises up to 0.5 ns early in about a tenth of
+  the cycles at ss_cold once the steps before it grow (design notes, "Time-step guides on the
+  CKC edge"); and the first-integrator block run's offset1 read 221 uV at the default reltol
+  and 187 uV at 5e-4 (design notes, "Step limits and tolerances of the integrator block
+  runs").
+- benches/logic_bench.py builds its Verilator model with two jobs, where every other build and
+  run holds to one.
 - Found while building the model's block runs and not changed: RST leaves the first
   integrator's output common mode 75 mV (tt) to 215 mV (ss_cold) below its settled level, so
   the offset bench's first windows may read about a fifth high (its offset_cm_settled row
