@@ -38,8 +38,9 @@ Xref2 vdd 0 vrefp vrefn vcm d db p2 p2b p1 p1b ref2p ref2n ref_switches
 * RUN
 * States are read late in P1 of cycles 14, 16, ... 28, once both output common modes have
 * settled after the reset. The run ends with P1 of cycle 28.
-* KLU takes about a third off the run and leaves the offsets as with the default solver. It
-* mis-solved the trim DAC's tree of off switches in a DC sweep, and there is no DAC here.
+* KLU takes about a third off the run. Most samples read as with the default solver, and the
+* few that moved stayed inside what a finer step limit moves them. It mis-solved the trim DAC's
+* tree of off switches in a DC sweep, and there is no DAC here.
 .option klu
 .control
 set num_threads=1

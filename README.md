@@ -235,7 +235,11 @@ code is in dogwatch/ and its tests are in tests/.
 CI runs `make check`. On this 8-core machine a clean-clone .ci/run with an empty HOME took
 2,400 s (40 minutes) for commit 60ad00e and 2,941 s (49 minutes) for commit 134e3b6, the tree
 before it, run one after the other. Both ended green with signoff/dogwatch.toml at SIGNOFF OPEN,
-44 of 48 spec items passed and the same four rows failing, all in signoff/pending. Machines of
+44 of 48 spec items passed and the same four rows failing, all in signoff/pending. A third
+clean-clone run, of commit 2d19073 (the same decks, with these records), took 2,944 s
+(49 minutes) an hour later, with 316 run-minutes for the same runs, so this machine's speed
+drifts by a fifth or more within hours; the table below compares the two runs made back to
+back. Machines of
 the project's kind differ a good deal: on other machines 134e3b6 took 127 minutes and 22af9f6,
 with the same circuits, 88.
 
