@@ -4,7 +4,7 @@ Vsupply vdd 0 {vdd}
 .include benches/supplies.inc
 
 * BIAS BLOCK
-Xdut vdd 0 ibias vcm vcmx vbp1 vbn1 vrn1 vrp1 vbp2 vbn2 bias
+Xdut vdd 0 ibias vcm vcmx vbp1 vbn1 vrn1 vrp1 vbp2 vbn2 vbal1 bias
 
 * UNIT REPLICAS
 * One unit of each mirror, drain held at VCM (0.9 V) like the OTA tail nodes, through a

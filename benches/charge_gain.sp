@@ -22,19 +22,19 @@ Rneg_n neg_ns neg_n 100
 Xbare_pos vdd 0 pos_p pos_n vcm vcmx vcm vcm vcm lowrange cal rsts rstsb
 + p1 p1b p1e p1eb p2 p2b p2e p2eb s3 s4 s5 xbp_p xbp_n obp_p obp_n obp_p obp_n cmfb_bare_pos
 + vbp1 vbn1 vrn1 vrp1
-+ bare_pos_gnp bare_pos_gnn bare_pos_gpp bare_pos_gpn bare_pos_gnp bare_pos_gnn bare_pos_gpp bare_pos_gpn cds_integrator
++ bare_pos_gnp bare_pos_gnn bare_pos_gpp bare_pos_gpn bare_pos_gnp bare_pos_gnn bare_pos_gpp bare_pos_gpn vbal1 cds_integrator
 Xbare_neg vdd 0 neg_p neg_n vcm vcmx vcm vcm vcm lowrange cal rsts rstsb
 + p1 p1b p1e p1eb p2 p2b p2e p2eb s3 s4 s5 xbn_p xbn_n obn_p obn_n obn_p obn_n cmfb_bare_neg
 + vbp1 vbn1 vrn1 vrp1
-+ bare_neg_gnp bare_neg_gnn bare_neg_gpp bare_neg_gpn bare_neg_gnp bare_neg_gnn bare_neg_gpp bare_neg_gpn cds_integrator
++ bare_neg_gnp bare_neg_gnn bare_neg_gpp bare_neg_gpn bare_neg_gnp bare_neg_gnn bare_neg_gpp bare_neg_gpn vbal1 cds_integrator
 Xload_pos vdd 0 pos_p pos_n vcm vcmx vcm vcm vcm lowrange cal rsts rstsb
 + p1 p1b p1e p1eb p2 p2b p2e p2eb s3 s4 s5 xlp_p xlp_n olp_p olp_n olp_p olp_n cmfb_load_pos
 + vbp1 vbn1 vrn1 vrp1
-+ load_pos_gnp load_pos_gnn load_pos_gpp load_pos_gpn load_pos_gnp load_pos_gnn load_pos_gpp load_pos_gpn cds_integrator
++ load_pos_gnp load_pos_gnn load_pos_gpp load_pos_gpn load_pos_gnp load_pos_gnn load_pos_gpp load_pos_gpn vbal1 cds_integrator
 Xload_neg vdd 0 neg_p neg_n vcm vcmx vcm vcm vcm lowrange cal rsts rstsb
 + p1 p1b p1e p1eb p2 p2b p2e p2eb s3 s4 s5 xln_p xln_n oln_p oln_n oln_p oln_n cmfb_load_neg
 + vbp1 vbn1 vrn1 vrp1
-+ load_neg_gnp load_neg_gnn load_neg_gpp load_neg_gpn load_neg_gnp load_neg_gnn load_neg_gpp load_neg_gpn cds_integrator
++ load_neg_gnp load_neg_gnn load_neg_gpp load_neg_gpn load_neg_gnp load_neg_gnn load_neg_gpp load_neg_gpn vbal1 cds_integrator
 Cxlp_p xlp_p 0 {cpar}
 Cxlp_n xlp_n 0 {cpar}
 Cxln_p xln_p 0 {cpar}

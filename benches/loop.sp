@@ -2,7 +2,7 @@ dogwatch_adc first integrator loop gain in the transfer and hold networks
 .param vdd=1.8 cpar=20p
 Vsupply vdd 0 {vdd}
 .include benches/supplies.inc
-Xbias vdd 0 ibias vcm vcmx vbp1 vbn1 vrn1 vrp1 vbp2 vbn2 bias
+Xbias vdd 0 ibias vcm vcmx vbp1 vbn1 vrn1 vrp1 vbp2 vbn2 vbal1 bias
 
 .include benches/loop_networks.inc
 

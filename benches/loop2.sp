@@ -2,7 +2,7 @@ dogwatch_adc second integrator loop gain in its transfer network
 .param vdd=1.8
 Vsupply vdd 0 {vdd}
 .include benches/supplies.inc
-Xbias vdd 0 ibias vcm vcmx vbp1 vbn1 vrn1 vrp1 vbp2 vbn2 bias
+Xbias vdd 0 ibias vcm vcmx vbp1 vbn1 vrn1 vrp1 vbp2 vbn2 vbal1 bias
 
 * STATIC PHASES
 * Transfer network: CS2 and CR2 joined to the OTA input (P2E), their free plates at VCM (P2).

@@ -12,15 +12,15 @@ Rinn in_s inn 100
 Xt vdd 0 inp inn vcm vcmx vcm vcm vcm lo lo lo hi
 + hi lo hi lo lo hi lo hi hi hi lo xt_p xt_n ot_p ot_n ft_p ft_n cmfb_t
 + vbp1 vbn1 vrn1 vrp1
-+ otn_p otn_n otp_p otp_n ftn_p ftn_n ftp_p ftp_n cds_integrator
++ otn_p otn_n otp_p otp_n ftn_p ftn_n ftp_p ftp_n vbal1 cds_integrator
 Xh vdd 0 inp inn vcm vcmx vcm vcm vcm lo lo lo hi
 + lo hi lo hi hi lo hi lo lo lo hi xh_p xh_n oh_p oh_n fh_p fh_n cmfb_h
 + vbp1 vbn1 vrn1 vrp1
-+ ohn_p ohn_n ohp_p ohp_n fhn_p fhn_n fhp_p fhp_n cds_integrator
++ ohn_p ohn_n ohp_p ohp_n fhn_p fhn_n fhp_p fhp_n vbal1 cds_integrator
 Xc vdd 0 inp inn vcm vcmx vcm vcm vcm lo lo lo hi
 + hi lo hi lo lo hi lo hi hi hi lo xc_p xc_n oc_p oc_n fc_p fc_n cmfb_c
 + vbp1 vbn1 vrn1 vrp1
-+ c_gnp c_gnn c_gpp c_gpn c_gnp c_gnn c_gpp c_gpn cds_integrator
++ c_gnp c_gnn c_gpp c_gpn c_gnp c_gnn c_gpp c_gpn vbal1 cds_integrator
 Cxc_p xc_p 0 {cpar}
 Cxc_n xc_n 0 {cpar}
 
@@ -34,15 +34,18 @@ Lxh_p xh_p vcmx 1T
 Lxh_n xh_n vcmx 1T
 Lxc_p xc_p vcmx 1T
 Lxc_n xc_n vcmx 1T
-Lft_p ft_p vcm 1T
-Lft_n ft_n vcm 1T
+Lft_p ft_p ft_pm 1T
+Lft_n ft_n ft_nm 1T
+* meters of the transfer network's output current, for a deck that searches the CMFB balance
+Vbalance_p ft_pm vcm 0
+Vbalance_n ft_nm vcm 0
 Lfh_p fh_p vcm 1T
 Lfh_n fh_n vcm 1T
 Lfc_p fc_p vcm 1T
 Lfc_n fc_n vcm 1T
-Lcmfb_t cmfb_t vbn1 1T
-Lcmfb_h cmfb_h vbn1 1T
-Lcmfb_c cmfb_c vbn1 1T
+Lcmfb_t cmfb_t vbal1 1T
+Lcmfb_h cmfb_h vbal1 1T
+Lcmfb_c cmfb_c vbal1 1T
 
 * LOOP PROBES
 * Voltage sources from each OTA output to its feedback plates, and current sources into the outputs,

@@ -52,7 +52,7 @@ Cbit bit 0 50f
 .option bypass=1
 .control
 set num_threads=1
-save v(bit) v(vdd) i(vsupply) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.ckc)
+save v(bit) v(vdd) i(vsupply) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.ckc) v(vcm)
 
 * GUIDES ONTO THE CKC EDGE
 * The eleven guides keep every step short from 2 to 12.4 ns, where CKC rises at any corner, so
@@ -98,6 +98,8 @@ let ckc = v(xdut.ckc)
 wrdata decisions.txt out2 ckc v(bit)
 let s1 = v(xdut.out1p) - v(xdut.out1n)
 wrdata states.txt s1
+let cm1 = (v(xdut.out1p) + v(xdut.out1n))/2 - v(vcm)
+wrdata common_mode.txt cm1
 let supply_power = -v(vdd)*i(vsupply)
 meas tran average_power avg supply_power from=36u to=292u
 let power_mw = average_power*1000

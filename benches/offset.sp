@@ -24,7 +24,7 @@ Rdb db_s db 1k
 Xdut vdd 0 inp inn vcm vcmx vcm ref1p ref1n lowrange cal rsts rstsb
 + p1 p1b p1e p1eb p2 p2b p2e p2eb s3 s4 s5 xp xn out1p out1n out1p out1n cmfb_dut
 + vbp1 vbn1 vrn1 vrp1
-+ dut_gnp dut_gnn dut_gpp dut_gpn dut_gnp dut_gnn dut_gpp dut_gpn cds_integrator
++ dut_gnp dut_gnn dut_gpp dut_gpn dut_gnp dut_gnn dut_gpp dut_gpn vbal1 cds_integrator
 Xref1 vdd 0 vrefp vrefn vcm db d p1r p1rb p2 p2b ref1p ref1n ref_switches
 Xload vdd 0 out1p out1n x2load_p x2load_n out2p out2n out2p out2n cmfb_load ref2p ref2n vcm vcmx rsts rstsb
 + p1 p1b p1e p1eb p2 p2b p2e p2eb vbp2 vbn2 integrator2
@@ -33,7 +33,7 @@ Xref2 vdd 0 vrefp vrefn vcm d db p2 p2b p1 p1b ref2p ref2n ref_switches
 * STARTING POINT
 * The islands and the CMFB control nodes have no DC path, so the operating point starts them
 * at their settled levels at typical.
-.ic v(xp)=0.4 v(xn)=0.4 v(cmfb_dut)=0.67 v(x2load_p)=0.4 v(x2load_n)=0.4 v(cmfb_load)=0.63
+.ic v(xp)=0.4 v(xn)=0.4 v(cmfb_dut)=0.86 v(x2load_p)=0.4 v(x2load_n)=0.4 v(cmfb_load)=0.63
 
 * RUN
 * States are read late in P1 of cycles 14, 16, ... 28, once both output common modes have

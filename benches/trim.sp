@@ -24,7 +24,7 @@ Xtrim vdd 0 vrefp vrefn low low low low low high vtrim trim_dac
 Xdut vdd 0 inp inn vcm vcmx vtrim vcm vcm lowrange cal rsts rstsb
 + p1 p1b p1e p1eb p2 p2b p2e p2eb s3 s4 s5 xp xn out1p out1n out1p out1n cmfb_dut
 + vbp1 vbn1 vrn1 vrp1
-+ dut_gnp dut_gnn dut_gpp dut_gpn dut_gnp dut_gnn dut_gpp dut_gpn cds_integrator
++ dut_gnp dut_gnn dut_gpp dut_gpn dut_gnp dut_gnn dut_gpp dut_gpn vbal1 cds_integrator
 Xload vdd 0 out1p out1n x2load_p x2load_n out2p out2n out2p out2n cmfb_load vcm vcm vcm vcmx
 + rsts rstsb p1 p1b p1e p1eb p2 p2b p2e p2eb vbp2 vbn2 integrator2
 

@@ -1,45 +1,50 @@
 .subckt ota_main VDD VSS XP XN OUTP OUTN SENSEP SENSEN CMFB VCM P1 P1B P2 P2B VBP1 VBN1 VRN1 VRP1
-+ GNP GNN GPP GPN CGNP CGNN CGPP CGPN
++ GNP GNN GPP GPN CGNP CGNN CGPP CGPN VBAL1
 
 * INPUT PAIR
-* 448/2 as 28 fingers of 16/2, 280 uA
-XMT TS VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=28
-* 100/0.5 LVT as four 25/0.5 fingers in ABBA order, in its own well, gm about 1.4 mS at 140 uA,
-* gate 0.2 pF
-XMIP FP XP TS TS sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 m=4
-XMIN FN XN TS TS sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 m=4
-* two 25/0.5 dummies at the ends of the pair, all terminals on the tail
-XMID TS TS TS TS sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 m=2
+* 896/2 as 56 fingers of 16/2, 475 uA at tt, so that the pair's gm settles the transfer network
+* with 20 pF on X and the 3.2 pF output loads below
+XMT TS VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=56
+* 150/0.35 LVT as 24 fingers of 6.25/0.35 in its own well, gm 2.5 mS at 240 uA and gate 0.17 pF.
+* Fingers of 25 um gave the body network's resistors as much noise as the channel; at 6.25 um
+* they give a third of it.
+XMIP FP XP TS TS sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.812 as=1.812 pd=13.08 ps=13.08 m=24
+XMIN FN XN TS TS sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.812 as=1.812 pd=13.08 ps=13.08 m=24
+* two dummy fingers at each end of the pair, all terminals on the tail
+XMID TS TS TS TS sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.35 ad=1.812 as=1.812 pd=13.08 ps=13.08 m=4
 
 * FOLDING SINKS
-* 152/1 as 8 fingers of 19/1, 190 uA, gate driven by the CMFB
-XMSP FP CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=8
-XMSN FN CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=8
+* 50/2 as 10 fingers of 5/2, 280 uA, gate driven by the CMFB. Strong inversion (0.26 V of
+* saturation voltage at tt, 0.31 V at ff_hot) keeps their gm at 0.7 of the pair's; the 152/1 sinks
+* in weak inversion gave eight times the pair's noise power.
+XMSP FP CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
+XMSN FN CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
 
 * CASCODES
 * Each cascode gate CG* is a port apart from its booster output G*, joined one level up, so that
 * a loop bench can open every booster loop.
-* 40/1 LVT as two 20/1 fingers, 50 uA
+* 40/1 LVT as two 20/1 fingers, 42 uA
 XMNCP OUTP CGNP FP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2
 XMNCN OUTN CGNN FN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2
 * 150/0.35 LVT as ten 15/0.35 fingers in its own well, 0.55 V gate-source at ss_cold leaves the
 * booster input saturated
 XMPCP OUTP CGPP TP TP sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=10
 XMPCN OUTN CGPN TN TN sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=10
-* 80/2 as 5 fingers of 16/2, 50 uA
+* 80/2 as 5 fingers of 16/2, 42 uA
 XMTP TP VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5
 XMTN TN VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5
 
 * NMOS CASCODE BOOSTERS
-* 2 units of 4/2, 5 uA tail
-XMBNTP BNSP VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-XMBNAP GNP FP BNSP VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBNBP BNDP VRN1 BNSP VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 16 units of 4/2, 40 uA tail, and a 16/1 input pair, because their noise at the folding node
+* reaches the output through its capacitance; the 2/2 mirror holds FP at VRN1 at every corner
+XMBNTP BNSP VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
+XMBNAP GNP FP BNSP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBNBP BNDP VRN1 BNSP VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMBNLP BNDP BNDP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBNMP GNP BNDP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBNTN BNSN VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-XMBNAN GNN FN BNSN VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBNBN BNDN VRN1 BNSN VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBNTN BNSN VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
+XMBNAN GNN FN BNSN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBNBN BNDN VRN1 BNSN VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMBNLN BNDN BNDN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBNMN GNN BNDN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -58,54 +63,60 @@ XMBPLN BPDN BPDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=
 XMBPMN GPN BPDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BOOSTER COMPENSATION
-* 0.2 pF to VDD, PMOS booster loop near 27 MHz with 70 degrees
+* 0.2 pF to VDD on the PMOS booster outputs; 0.3 pF on the NMOS booster outputs keeps their loops
+* above 60 degrees with the 40 uA tails and narrows the band of their noise
 XCBPP GPP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCBPN GPN VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCBNP GNP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCBNN GNN VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * SWITCHED-CAPACITOR CMFB
 * 8.5x8.5 MIM, 0.15 pF per side
 XCCP CMFB SENSEP sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCCN CMFB SENSEN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* 5x5 MIM, 53 fF per side, refreshed in P1 and shared in P2
-XCSP CSTP CSBP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCSN CSTN CSBN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 10x10 MIM, 0.2 pF per side, refreshed in P1 to the balance replica's level VBAL1 and shared in
+* P2. The wiring on each refresh plate multiplies any error of the refresh level at the outputs
+* by 1 + its capacitance over CS: 3.5 with 5x5 units and shielded tracks, 1.12 with these and
+* the short tracks drawn now.
+XCSP CSTP CSBP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSN CSTN CSBN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * minimum LVT transmission gates
 XS1PN CSBP P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS1PP CSBP P1B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2PN CSTP P1 VBN1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS2PP CSTP P1B VBN1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2PN CSTP P1 VBAL1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS2PP CSTP P1B VBAL1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS3PN CSBP P2 SENSEP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS3PP CSBP P2B SENSEP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS4PN CSTP P2 CMFB VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS4PP CSTP P2B CMFB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1NN CSBN P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS1NP CSBN P1B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2NN CSTN P1 VBN1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS2NP CSTN P1B VBN1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2NN CSTN P1 VBAL1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS2NP CSTN P1B VBAL1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS3NN CSBN P2 SENSEN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS3NP CSBN P2B SENSEN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS4NN CSTN P2 CMFB VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS4NP CSTN P2B CMFB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT COMPENSATION
-* 21 um square MIM, 0.9 pF per output. In the hold network C2 floats and the load falls to about
-* 0.8 pF, which put the crossover at 107 MHz with 30 degrees of margin. At 0.6 pF the hold network
-* kept only 45.5 degrees with slow transistors and low capacitors, and 0.9 pF keeps 48.
-XCLP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCLN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 40 um square MIM, 3.2 pF per output. The OTA's noise left on the island at each opening falls
+* as the load grows, and the 475 uA tail still settles the transfer network with 20 pF on X to
+* 0.17 % of charge gain at ff_hot.
+XCLP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCLN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 .ends ota_main
 
 .subckt cds_integrator VDD VSS INP INN VCM VCMX VTRIM REFP REFN LOWRANGE CAL RSTS RSTSB
 + P1 P1B P1E P1EB P2 P2B P2E P2EB S3 S4 S5 XP XN OUTP OUTN FBP FBN CMFB
-+ VBP VBN VRN VRP GNP GNN GPP GPN CGNP CGNN CGPP CGPN
++ VBP VBN VRN VRP GNP GNN GPP GPN CGNP CGNN CGPP CGPN VBAL
 
 * OTA
 * The CMFB senses the feedback side, so a probe between OUT and FB opens both loops. Its control
 * node is a port only so that a loop bench can give it a DC operating point. The booster outputs
 * G* and the cascode gates CG* are joined one level up like OUT and FB.
 Xota VDD VSS XP XN OUTP OUTN FBP FBN CMFB VCM P1 P1B P2 P2B VBP VBN VRN VRP
-+ GNP GNN GPP GPN CGNP CGNN CGPP CGPN ota_main
++ GNP GNN GPP GPN CGNP CGNN CGPP CGPN VBAL ota_main
 
 * MODE INVERTERS
 XMcal_n CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -241,13 +252,15 @@ XMrstn PN RSTS VCMX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 XMrsto_n FBP RSTS FBN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrsto_p FBP RSTSB FBN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * CMFB RESET
-* RSTS also puts the CMFB capacitors at their steady-state charge, VBN less VCM, so the output
-* common mode starts settled when the reset ends. The CMFB control is a gate node, so 0.84/0.15
-* is plenty, and a half-size dummy on RSTSB takes back its channel charge, which would
+* RSTS also holds the CMFB control node at the balance replica's level VBAL, which with the
+* outputs at VCM is the capacitors' steady-state charge, so the output common mode starts
+* settled when the reset ends. The CMFB control is a gate node, so 0.84/0.15 is plenty; LVT,
+* because VBAL sits near 0.87 V at ss_cold, where a regular NMOS barely conducts and the
+* outputs left RST 15 to 30 mV off. A half-size dummy on RSTSB takes back its channel charge, which would
 * otherwise shift the output common mode by some 15 mV for many cycles. 4/0.15 and 8/0.35 LVT
 * gates hold the outputs within a few mV of VCM against the OTA's common-mode current.
-XMrcm CMFB RSTS VBN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMrcmd CMFB RSTSB CMFB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMrcm CMFB RSTS VBAL VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMrcmd CMFB RSTSB CMFB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMrcp_n FBP RSTS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrcp_p FBP RSTSB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMrcn_n FBN RSTS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -2,7 +2,7 @@
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 BIT
 
 * BIAS AND PHASES
-Xbias VDD VSS IBIAS VCM VCMX VBP1 VBN1 VRN1 VRP1 VBP2 VBN2 bias
+Xbias VDD VSS IBIAS VCM VCMX VBP1 VBN1 VRN1 VRP1 VBP2 VBN2 VBAL1 bias
 Xclock VDD VSS CLK RST P1 P1B P1E P1EB P1R P1RB P2 P2B P2E P2EB S3 S4 S5 RSTS RSTSB CKC clock_gen
 
 * FIRST INTEGRATOR
@@ -10,7 +10,7 @@ Xclock VDD VSS CLK RST P1 P1B P1E P1EB P1R P1RB P2 P2B P2E P2EB S3 S4 S5 RSTS RS
 Xint1 VDD VSS INP INN VCM VCMX VTRIM REF1P REF1N LOWRANGE CAL RSTS RSTSB
 + P1 P1B P1E P1EB P2 P2B P2E P2EB S3 S4 S5 XP XN OUT1P OUT1N OUT1P OUT1N CMFB1
 + VBP1 VBN1 VRN1 VRP1
-+ GNP1 GNN1 GPP1 GPN1 GNP1 GNN1 GPP1 GPN1 cds_integrator
++ GNP1 GNN1 GPP1 GPN1 GNP1 GNN1 GPP1 GPN1 VBAL1 cds_integrator
 * D and DB are crossed: a one puts VREFN on the positive plate in P1, because this stage inverts.
 Xref1 VDD VSS VREFP VREFN VCM DB D P1R P1RB P2 P2B REF1P REF1N ref_switches
 Xtrim VDD VSS VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VTRIM trim_dac

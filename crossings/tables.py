@@ -54,9 +54,11 @@ def table(rows):
     return "\n".join(text + [rule])
 
 
-def main(folder="build/crossings", config="crossings/crossings.toml"):
+def main(folder="build/crossings", config="crossings/crossings.toml", *benches):
     bounds = limits(config)
     for bench, (title, units) in BENCHES.items():
+        if benches and bench not in benches:
+            continue
         columns = {corner: figures(f"{folder}/{bench}.{corner}.log", bench, corner) for corner in CORNERS}
         names = list(columns["slow_cold"])
         rows = [["figure", "limit"] + list(CORNERS.values())]

@@ -99,6 +99,46 @@ The comparator's thresholds came out at the bin of its first search nearest zero
 crossing but fast_cold_high_supply, so its offset and hysteresis read 0.078 and 0.156 mV in
 magnitude, which is the resolution of that bench.
 
+The resized first OTA
+---------------------
+
+Once the first OTA was resized for noise, its shortest bench, the loop bench, ran again at the
+six crossings on the extracted core, with ``make -j3 crossings CROSSING_BENCHES=loop``, from the
+tree that became the noise commit. All 24 row verdicts were met. The closest was
+booster_margin_first at 63.0 deg (fast_cold_high_supply), and the first OTA's DC gain was lowest
+at fast_hot_low_supply, 90.9 dB, against 92.0 dB before. The other benches at the crossings
+were not run again; the tables under Figures are those of commit d1cd71d.
+
+Each column was made by ``signoff sim crossings/crossings.toml loop --corner CORNER --out
+build/crossings/loop.CORNER`` with CORNER its crossing.
+Phase margins in deg, tail_vsd in V, dc_gain_db in dB.
+
+==============  ======  =======  =======  =======  ======  =======  ======
+figure          limit   SC       FHL      SH       FCH     SLP      FHP
+==============  ======  =======  =======  =======  ======  =======  ======
+tail_vsd                0.57446  0.95229  0.76034  1.1263  0.86205  1.0349
+pm_dm_t_deg             81.258   70.139   75.969   72.986  72.254   73.329
+pm_dm_h_deg             74.379   65.45    70.133   68.066  66.685   68.496
+pm_dm_c_deg             85.651   87.009   86.933   88.203  87.94    87.221
+pm_cm_t_deg             89.116   87.787   89.697   88.939  88.772   88.893
+pm_cm_h_deg             66.887   75.914   70.178   81.479  73.322   79.937
+pm_cm_c_deg             88.048   87.337   88.973   88.21   87.928   88.47
+pm_dm_tn_deg            80.759   64.209   72.25    63.664  63.892   66.723
+pm_dm_hn_deg            81.299   63.188   71.903   63.01   63.216   65.746
+pm_cm_tn_deg            82.414   77.828   80.342   75.139  76.155   78.438
+pm_cm_hn_deg            80.394   73.523   77.537   72.653  72.156   76.311
+pm_dm_tp_deg            72.495   72.341   72.169   69.82   70.757   71.109
+pm_dm_hp_deg            72.487   72.323   72.157   69.812  70.741   71.1
+pm_cm_tp_deg            73.186   72.085   72.779   69.327  70.552   71.42
+pm_cm_hp_deg            73.127   71.962   72.708   69.291  70.49    71.373
+dc_gain_db              103.4    90.898   97.224   100.33  98.115   95.536
+pm_cp20_deg     55 min  85.651   87.009   86.933   88.203  87.94    87.221
+pm_bare_deg     45 min  74.379   65.45    70.133   68.066  66.685   68.496
+cm_pm_deg       45 min  66.887   75.914   70.178   81.479  73.322   79.937
+booster_pm_deg  45 min  72.487   63.188   71.903   63.01   63.216   65.746
+==============  ======  =======  =======  =======  ======  =======  ======
+
+
 Figures
 -------
 

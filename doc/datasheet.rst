@@ -178,9 +178,10 @@ Noise
 -----
 
 The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in
-transient, so the model's noise comes from .noise of the first integrator in its transfer and
-dump networks at its own C_X and from kT/C of each plate event. Input-referred, in 1.95 kHz,
-in uV rms:
+transient, so the model's noise comes from .noise of the charge that the first integrator's
+transfer and dump networks leave on the plates S3 and S5 open, at the operating point where its
+CMFB balances, and from kT/C of each plate event. Input-referred, in 1.95 kHz, in uV rms, on the
+extracted first integrator, from the spectrum runs of the clean-clone run of CICOMMIT:
 
 .. list-table::
    :header-rows: 1
@@ -221,51 +222,84 @@ in uV rms:
      - 1.7
      - 2.3
    * - first OTA
-     - 51.1
-     - 43.1
-     - 61.7
-     - 28.2
-     - 24.6
-     - 33.5
+     - 18.9
+     - 12.9
+     - 27.2
+     - 10.7
+     - 7.3
+     - 15.2
    * - S3 event (C2)
-     - 20.0
-     - 16.8
-     - 23.3
-     - 11.2
-     - 9.7
-     - 12.7
+     - 16.2
+     - 12.4
+     - 20.5
+     - 8.2
+     - 6.2
+     - 10.4
    * - S5 and S4 events (C3)
-     - 20.1
-     - 17.8
-     - 23.2
-     - 11.2
-     - 10.2
-     - 12.6
+     - 16.5
+     - 12.3
+     - 20.4
+     - 8.4
+     - 6.2
+     - 10.4
    * - reference, bias and next stage, root-sum-square
-     - 3.4
-     - 2.0
-     - 4.1
-     - 1.9
-     - 1.2
-     - 2.2
+     - 1.4
+     - 1.0
+     - 1.8
+     - 0.7
+     - 0.5
+     - 0.9
    * - total
-     - 64.0
-     - 54.0
-     - 76.3
-     - 36.0
-     - 31.2
-     - 42.3
+     - 39.5
+     - 30.5
+     - 49.9
+     - 22.3
+     - 17.3
+     - 28.1
+   * - total with the plates counted by charge
+     - 31.7
+     - 24.4
+     - 41.1
+     - 17.1
+     - 13.2
+     - 22.1
+   * - C_X extracted / schematic (fF)
+     - 784 / 608
+     - 811 / 632
+     - 755 / 582
+     - 926 / 803
+     - 979 / 856
+     - 874 / 751
    * - SNDR of the model (dB)
-     - 74.06
-     - 75.60
-     - 72.38
-     - 73.01
-     - 74.38
-     - 71.50
+     - 78.13
+     - 80.55
+     - 76.04
+     - 77.12
+     - 79.41
+     - 75.04
+   * - floor of the specification's capacitors, C_X at 0.65 pF
+     - 36.1 (78.9 dB)
+     - not given
+     - 43.6 (77.3 dB)
+     - 20.8 (77.6 dB)
+     - not given
+     - 25.0 (76.1 dB)
 
-The plan budgets 36 uV in the high range and 25 uV in the low range at 85 C. The estimate
-counts each switch event from its noise at X times C_X at 1 MHz, and a count by the charge
-through S3 and S5 read about a tenth less on the schematic, so it leans high.
+The floor is the plan's ("Noise of the first integrator" of the architecture): each opening of
+S3 or S5 at kT C_X C2 / (C_X + C2) and the plates at their kT/C. The total keeps the plates at
+kT/C, the bound of an ideal virtual ground; counted by the charge they leave, as the S3 and S5
+events are, they give less, and the total so counted is printed beside it. The extracted C_X is
+120 to 180 fF over the schematic's, most of it the MIM units' coupling to their own bottom
+plates, the pair's gate wiring and the floating plates of C1L (design notes, "Virtual-ground
+routing of the drawn first integrator").
+
+The first OTA's share by device group at tt in the high range: input pair 9.1, sinks 13.1,
+cascodes 4.1, PMOS sources 4.5, boosters 8.0 and CMFB 1.0 uV; at ff_hot 11.4, 16.1, 6.3, 6.1,
+16.4 and 1.3 uV, where the boosters' noise reaches the output through the folding node.
+
+sndr_high is met at tt and ss_cold and sndr_low at tt and ss_cold. At ff_hot both stay above
+their floor (49.9 against 43.6 uV, and 28.1 against 25.0 uV) and stand in signoff/pending with
+the three attempts of the design notes.
 
 Curves
 ------

@@ -296,44 +296,198 @@ Noise of the first integrator
 -----------------------------
 
 The first noise estimate of the spectrum bench, on the extracted first integrator in the high
-range, read 64.0 uV rms in 1.95 kHz at tt and 76.3 uV at ff_hot, against the plan's budget of
-36 uV at 85 C, and the model's SNDR came out at about 74 dB against the 78 dB row. The split at
-tt:
+range, read 64.0 uV rms in 1.95 kHz at tt and 76.3 uV at ff_hot (clean-clone run of 134e3b6),
+and the model's SNDR came out at 74.1 and 72.4 dB against the 78 dB row. Its first OTA term
+alone was 51.1 uV at tt. Three things were wrong before any sizing could be judged: how the
+estimate counted the switch events, the operating point of its decks, and the OTA itself. The
+first two are the entries "Charge count of the noise estimate" and "Operating point of the
+noise decks" below; this entry records the OTA.
 
-=============================================================  =============
-source                                                         uV in band
-=============================================================  =============
-C1 and CR plate events                                         18.0 each
-CT and its dummy                                               4.0
-first OTA, sampled at the end of the dump and of the transfer  51.1
-S3 event (C2)                                                  20.0
-S5 and S4 events (C3)                                          20.1
-reference, bias and next stage                                 1.6, 0.5, 2.9
-=============================================================  =============
+The folding sinks (152/1, weak inversion at gm/I near 16) gave twice the input pair's noise
+power, the NMOS boosters and cascodes as much again through the folding node's capacitance, and
+the 0.3 pF output loads let the loop's noise band reach far past what settling needs. Each
+attempt below keeps the specification's capacitors and the plan's topology. Figures are the
+estimate in uV rms in 1.95 kHz, input-referred, on the schematic core with the charge-count
+estimate (plates at their kT/C bound), and the model's SNDR from the spectrum bench on the
+schematic (`signoff sim ... --schematic`, one run each, in scratch trees that differed only as
+listed).
 
-The OTA's white noise at X is about 14 nV/rtHz differential at tt. Two thirds of its power
-comes from the folding sinks (152/1, about 200 uA, gm near 3.2 mS a side), and the LVT input
-pair gives only about 4.7 nV/rtHz; C_X is 855 fF against 199 fF of input capacitance, so the
-OTA term reaches the input multiplied by 4.3. The switch events behave like kT times the series
-capacitance of C2 or C3, the output and C_X (about 0.35 pF). The plan counted the switch events
-inside 22.7 uV together with the OTA, and one CT event a cycle where there are two.
+.. list-table::
+   :header-rows: 1
 
-A sizing study on scratch copies of the schematic, at ff_hot in the high range, tried the
-sinks' length and width, the input pair, the PMOS sources, the NMOS booster mirror and a
-capacitor on the booster outputs. The best combination (input pair 140/0.35, sinks 68/3 at
-about 170 uA, PMOS sources 30 uA, booster mirror 1/8, 0.2 pF on the NMOS booster outputs) read
-64.8 uV against 82.8 uV for the schematic as it stands, with the DC gain held at 93.8 dB at
-ff_hot and margins of 65 deg or more in the loop bench. With the specification's capacitors,
-the plates alone take 30.2 uV of the 36 uV at ff_hot, which leaves 19.6 uV. The switch events
-alone exceed that in the estimate, and they rise, not fall, as C_X is made smaller. A second
-way of counting them, by the charge through S3 and S5, gave 10 to 15 uV each, which still
-leaves the OTA only 11 uV, several times less than any sizing reached. Nothing in the circuit
-was changed, and the two SNDR rows stand in signoff/pending.
+   * - Attempt
+     - What changed
+   * - before
+     - 1ac8e9a: sinks 152/1 at 190 uA, pair 100/0.5 LVT in 25 um fingers, tail 28 units of
+       16/2, NMOS boosters 5 uA tails with 4/1 inputs, 0.3 pF output loads
+   * - 1, n
+     - sinks 40/2 in strong inversion (0.26 V of saturation voltage at tt), pair 150/0.35 in
+       6.25 um fingers, NMOS boosters 40 uA tails with 16/1 inputs and 0.3 pF on their outputs,
+       the folding node at 0.42 V (VRN1) so the pair stays saturated at ff_hot; load and tail as
+       before
+   * - 2, load
+     - attempt 1 with 1.8 pF output loads (30 um MIM)
+   * - 3, load with gm in step
+     - attempt 1 with 3.2 pF output loads (40 um MIM), the tail at 56 units (475 uA) and the
+       sinks at 50/2, so the transfer network still settles with 20 pF on X
 
-The estimate counts each switch event from its noise at X times C_X measured at 1 MHz, while
-above 1 GHz the plates float behind their own switches and the capacitance that X sees falls
-to 170 to 290 fF. The charge count read 76.0 uV where the estimate read 82.8 uV on the
-schematic at ff_hot, so the estimate leans high by about a tenth.
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt high: total, OTA, S3, S5
+     - tt low
+     - ff_hot high
+     - ff_hot low
+     - SNDR high, tt / ff_hot
+     - SNDR low, tt / ff_hot
+   * - before
+     - 60.2, 51.8, 10.8, 12.1
+     - 35.7, 30.8, 5.6, 6.3
+     - 76.8, 67.2, 14.4, 15.5
+     - 45.1, 39.6, 7.5, 8.1
+     - 74.53 at tt, extracted
+     - 73.69 at tt, extracted
+   * - 1
+     - 43.8, 31.5, 10.5, 11.9
+     - 25.9, 18.7, 5.5, 6.2
+     - 57.3, 43.8, 14.2, 15.3
+     - 33.7, 26.0, 7.4, 8.0
+     - 77.33 / 74.87
+     - 75.85 / 73.42
+   * - 2
+     - 37.5, 20.7, 12.0, 12.8
+     - 22.3, 12.8, 6.4, 6.8
+     - 48.1, 29.4, 16.1, 16.5
+     - 28.5, 17.9, 8.5, 8.7
+     - 78.68 / 76.34
+     - 77.13 / 74.93
+   * - 3
+     - 36.0, 16.8, 12.9, 13.4
+     - 21.3, 10.3, 6.8, 7.1
+     - 46.0, 24.7, 17.0, 17.3
+     - 27.0, 15.0, 9.0, 9.1
+     - 78.99 / 76.77
+     - 77.56 / 75.36
+
+The plates (C1 and CR, and C1L in the low range, at kT/C) and CT give 25.8 uV at tt and 30.2 uV
+at ff_hot in the high range, 15.7 and 18.4 uV in the low range, the same in every attempt. The
+"before" row is the charge-count estimate of 1ac8e9a before its decks' operating point was
+corrected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - OTA at tt, high: pair, sinks, cascodes, sources, boosters, CMFB
+     - DC gain tt / ss_cold / ff_hot, dB
+     - least margins: bare, cp20, CM, boosters, deg
+     - charge_gain_cp tt / ff_hot, %
+     - power at tt, mW
+   * - before
+     - 15.4, 39.2, 16.9, 10.3, 22.7, 2.1
+     - 100.3 at tt
+     - 73.1, 89.0, 74.6, 68.4
+     - 0.059 / 0.158
+     - 0.82
+   * - 1
+     - 13.9, 22.3, 11.5, 9.2, 9.0, 2.1
+     - 97.7 / 102.0 / 90.4
+     - 56.9, 89.0, 76.1, 65.2
+     - 0.068 / 0.146
+     - 0.94
+   * - 2
+     - 9.4, 15.3, 4.6, 5.9, 6.9, 0.7
+     - 97.7 / 102.0 / 90.4
+     - 67.5, 89.0, 80.9, 64.2
+     - 0.163 / 0.395, missed
+     - 0.94
+   * - 3
+     - 8.2, 11.7, 3.4, 4.1, 7.0, 0.9
+     - 98.4 / 103.2 / 91.3
+     - 64.4, 87.8, 82.4, 61.7
+     - 0.068 / 0.173
+     - 1.37
+
+Margins and DC gain are from the loop bench at tt, ss_cold and ff_hot, charge_gain_cp from the
+charge-gain bench at tt and ff_hot and power from one tracking run at tt (a quarter of full
+scale, low range), all on the schematic. The "before" row's loop, charge-gain and power figures
+are the extracted core's in the clean-clone run of 60ad00e.
+
+What each attempt taught:
+
+- Attempt 1 took the sinks' share from 39 to 22 uV and the boosters' from 23 to 9 uV, but with
+  0.3 pF loads the OTA still read 31 uV: n fell, yet the loop's noise band stayed wide.
+- Attempt 2 met both rows at tt on the schematic, but 1.8 pF slowed the transfer network with
+  20 pF on X, and charge_gain_cp read 0.395 % at ff_hot against 0.3 %.
+- Attempt 3 raised the tail with the load. The OTA term fell to 16.8 uV at tt, settling held
+  (0.173 % at ff_hot), and the modulator drew 1.37 mW at tt, inside the 2.0 mW that leaves 20 %
+  of the 2.5 mW row.
+
+Attempt 3 is the design. At ff_hot it stays above its floor in both ranges; the rows stand in
+signoff/pending with its figures. Findings along the way:
+
+- Input pair in 25 um fingers: the resistors of the model's body network gave as much noise as
+  the channel (7.4 against 7.5 uV a device at tt). Fingers of 6.25 um bring them to half the
+  channel's; 3.75 um fingers gave a little less again but 12 fF more on X.
+- Folding node at 0.5 V: the sinks had headroom, but at ff_hot the pair's tail node sits at
+  0.67 V and the pair went into triode (0.15 V across it), and the DC gain fell to 77 dB. VRN1 at
+  0.42 V keeps both saturated at every corner, with the sinks at 40 to 50 um wide.
+- NMOS boosters: their noise reaches the output through the folding node's conductance and
+  capacitance, and the short pair raises the conductance (gds 0.22 mS at tt). Tails of 40 uA,
+  16/1 inputs and 0.3 pF on their outputs took the group from 23 to 9 uV in attempt 1. A 1/4
+  mirror in the booster left the folding node 0.11 V above VRN1 at ff_hot and was dropped for
+  the 2/2 mirror.
+- Cascodes of 10/0.5: an eighth of the NMOS cascode's gate capacitance on the folding node,
+  but the boosters' noise then doubled (a scratch run at tt with the earlier estimate); the
+  cascode's gate had been the booster's only load. The 40/1 cascodes stay.
+
+Charge count of the noise estimate
+----------------------------------
+
+The estimate used to multiply each source's noise at X by C_X measured at 1 MHz. Above about
+100 MHz the plates float behind their own switches and the island holds less: for S3's noise
+the ratio of charge to X voltage was 278 fF at 1 GHz against 598 fF at 1 MHz (schematic, tt).
+The switch events therefore read 24 uV against 10.8 uV, and R26's observation that they stood
+40 % above kT times the series capacitance of C_X and C2 and fell as C_X grew came from this
+count, not from the loop. Since S3 and S5 open before any plate switch moves, the state changes
+by the charge they leave on P and R. The estimate now runs .noise of that charge, a noiseless
+source summing every capacitor on the node (the extracted node P carries 153 fF besides C2),
+with the same two-sample weighting, and divides by C_in. Known networks, run through the same
+functions as pytest cases, agree within 0.3 %: a switch between two capacitors gives kT Cs, a
+plate behind its own switch splits kT Cs between the two resistors, a plate switch into an
+ideal virtual ground gives kT C1, a one-pole transconductor in a capacitive loop gives its
+closed form, and a plate switch into a one-pole integrator matches an independent numpy
+solution.
+
+Counted by the same charge, the plate switches give 10 to 14 uV against 25.8 uV of kT/C at tt in
+the high range, since the loop is slower than a plate's RC and C2 takes only part of the
+plate's noise. The total keeps the kT/C of the plates, the ideal virtual ground's upper bound,
+and prints the total by charge beside it. Neither has been checked against a transient noise
+run, which ngspice cannot make of device noise. The two-sample variance is now integrated with
+linear amplitudes throughout and cannot cancel below zero; a 1/f^2 closed form agrees to 0.4 %
+where the old integration read 2.6 times high.
+
+A probe of C2's MIM alone was tried first. On the extracted core it read the OTA 9 % high and
+S3 20 % low, because of the node's other 153 fF, and was dropped.
+
+The estimate also prints the OTA's share by device group (input pair, sinks, cascodes, PMOS
+sources, tail, boosters, CMFB), each device placed by its nets so that the flat extracted core
+splits as the schematic does, and on the extracted core it prints the schematic's C_X beside
+the extracted one.
+
+Operating point of the noise decks
+----------------------------------
+
+The noise decks held both outputs at VCM and the CMFB control at VBN1 through inductors. VBN1
+sat 15 mV of gate above the OTA's balance at tt, so the sinks carried 203 uA where the OTA gives
+them 160 uA, the NMOS cascodes 85 uA instead of 42 uA, and the inductors on the outputs carried
+the difference. Held that way, the first OTA read 56.3 uV at tt where its balanced operating
+point reads 52.6 uV (schematic, earlier estimate), and any sink resized away from VBN1's unit
+was left far from its current. Both decks now search the control level by bisection, 24
+operating points between 0.3 and 1.5 V, until the outputs' inductors carry less than 0.1 uA,
+and the estimate fails if they carry more. The drawn core's loop bench, which has no bias
+block, finds its control level the same way.
 
 Logic bridges in the d_cosim run
 --------------------------------
@@ -628,3 +782,132 @@ offset bench runs without guides, so its figures may carry a numerical part of t
 that bench's own resolution test (a 10 ns against a 20 ns step limit) moved them by 2 to 6 uV,
 and it was not run with the guides.
 
+
+First integrator's common mode and the balance replica
+------------------------------------------------------
+
+At ss_cold the first integrator's output common mode sat 62 to 66 mV below VCM in the
+modulator, although the OTA balances only 19.7 mV below VBN1 there. One run of a 36 us copy of
+the modulator deck at ss_cold (extracted core, high range, half scale) logged both common modes,
+the control node and the plates of the CMFB capacitors at the end of each phase. The island
+common mode came within 1 to 2 mV of VCMX by cycle 20, the folding and source nodes stood at
+their booster references in both phases, and the control node sat 19.7 mV below VBN1 in both
+phases. What was left was the charge on the control node's network.
+
+Each top plate of the switched capacitors (xota_CSTP, xota_CSTN) carries about 142 fF to fixed
+nets on the extracted core, 119 to 125 fF of it to VSS from its shield tracks, against 53 fF of
+CS. P1 charges that parasitic to the refresh level and P2 shares it with the control node, so
+besides refreshing CS it pulls the control node towards the refresh level itself. In steady
+state the output then settles at VCM less the balance error times (1 + C_pt/CS), about 3.5 here,
+which predicts 69 mV against the 64 mV seen. On the schematic the same run read 27 mV, a factor
+of 1.4. The switches' injection and the island add only a few mV.
+
+The CMFB now refreshes to VBAL1, the output of a replica of one half of the first OTA in the
+bias block, and RST holds the control node at VBAL1 too. The replica is the OTA half scaled
+down: three whole fingers of the tail, an input device at VCMX, the sink, both cascodes and the
+PMOS source at 3/28 of the half's width, with copies of the two boosters holding its folding
+node at VRN1 and its source drain at VRP1, since the PMOS sources sit only 0.25 to 0.31 V from
+VDD. Its output is tied to the sink gate. Against the balance that the noise deck's operating
+point finds (schematic), it reads 0.5 and 0.9 mV low at tt and ss_cold and 0.05 mV high at ff_hot; with the
+tail share drawn as one 44.8 um finger it read 2 mV low at all three, the narrow-width effect of
+the wider finger. The first cut of the replica, on the OTA before its resizing, read within 0.3
+to 0.4 mV in a DC sweep of the schematic OTA.
+
+CS is now 10 um square, 0.2 pF a side, so the refresh plates' wiring multiplies any error of
+the refresh level by 1.6 in place of 3.5, and 1.12 once the plates were redrawn on short
+tracks ("Virtual-ground routing of the drawn first integrator").
+
+At ss_cold VBAL sits near 0.87 V, where the regular 0.84/0.15 NMOS that holds the control node
+during RST barely conducts: in the first modulator runs with the resized OTA the common mode was
+still settling through RST (89 mV at 1 us, 15 mV just before RST fell) and stood 30 mV off in
+the first cycle after it. That switch and its dummy are now LVT, and the common mode leaves RST
+3.6 mV off at ss_cold.
+
+One run of the modulator bench at each corner (extracted core with the resized OTA, high range,
+half scale) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Late in the last P2 of RST, mV
+     - Counted cycles, worst, mV
+     - Four cycles after the release, worst, mV
+   * - ss_cold
+     - 3.6
+     - 5.1
+     - 2.6
+   * - tt
+     - 1.5
+     - 9.1
+     - 12.7
+   * - ff_hot
+     - 0.8
+     - 9.6
+     - 16.0
+
+Those runs had a replica tail of three 14.93 um fingers, 1 to 1.5 mV above the balance, and
+the layout before the coupling fixes; the
+clean-clone run's figures are in the README. The common mode now sits below VCM, 5 to 8 mV at
+the end of P1 and 1 to 3 mV at the end of P2 in steady operation. At the release it steps by
+about 3.6 mV at every corner, the charge that the control node's reset switch and its dummy do
+not cancel divided by the 0.3 pF of CC, and in the first P1 after it the common mode reaches
+13 to 16 mV at tt and ff_hot before it recovers over five cycles. The row judges the level RST
+leaves and the counted cycles, as the plan states it; the first cycles after the release are
+printed as cm1_release_mv and belong to the start from reset.
+
+The loop, noise and block benches now hold the control node at VBAL1 for their operating point,
+where it held VBN1, which put the sinks 11 to 20 mV of gate above their balance. The noise decks
+and the drawn core's own loop bench, which has no bias block, search the balance instead
+("Operating point of the noise decks").
+
+With the common mode settled, the charge-gain bench printed 0.27 mV of common-mode error at tt,
+which signoff took for a figure in other units; the bench now names cm_error_mv as printed.
+
+Virtual-ground routing of the drawn first integrator
+----------------------------------------------------
+
+The extracted core had 855 fF on each virtual ground against 598 fF on the schematic. We cut X
+at every via in a copy of the drawing, labelled the pieces and extracted them with Magic as
+signoff does. XP's own wiring was 178 fF, 120 fF of it to the VSS shields of its tracks and
+trunk, and about 77 fF came through C1L from the wiring of its floating plates ALP and ALN
+(138 and 151 fF, most of it to their shields).
+
+The virtual grounds now run unshielded with two empty tracks either side. Their trunks stand
+beside the rows, so every track with a trunk crosses both halves alike; they share one track in
+channel 3, and CT sits beside the input array. On the OTA before its resizing this took C_X to
+763 fF and the estimate (old count) from 64.0 to 60.7 uV at tt; couplings of X to clocked nets
+stayed at 0.07 to 0.16 fF, equal on both halves. What remains over the schematic is mostly not
+routing: the MIM units' coupling to their own bottom plates (about 10 fF a unit, which may
+count the model's perimeter term a second time), the pair's gate wiring, stubs under the
+arrays' dummy row, and the path through C1L.
+
+Three couplings then needed fixing on the resized OTA (signoff extraction at tt):
+
+- The ALP trunk ran 3.5 um beside the XP trunk for 100 um, so XP saw 12.95 fF of ALP against
+  10.2 fF of AP and REFP. In the low range ALP is driven, so the model's DC gain sat 0.69 %
+  above the ideal loop's and the block runs stopped at their 0.5 % check. The C1L trunks now
+  stand 9.1 um left of the X trunks: 10.32 and 10.40 fF against 10.18 to 10.49 fF, and the
+  model's DC-gain error reads 0.068 % in the low range.
+- The pair's dummies sent their gates and drains to a TS track 2.1 um under XP's, 13.0 fF
+  against 10.4 fF on XN. The dummies now tie gate and drain to source inside the device, the
+  pair's drains leave downwards, and a VSS track lies under XP as far as the first track above
+  lies from XN: 10.52 and 10.35 fF, and X to its folding node 4.8 fF in place of 11.1 fF.
+- Each CMFB refresh plate carried about 150 fF to VSS from its shields and trunk. The
+  switched capacitors now stand right above their switches, each plate on one short unshielded
+  track: 10 fF to VSS, and the factor on the refresh level's error falls from 1.9 to 1.12. The
+  54 fF that once put the shields in is now below 0.01 fF, since the halves' tracks stand apart.
+
+C_X now reads 784 fF against 608 fF on the schematic at tt in the high range.
+
+Trials dropped:
+
+- Local trunks at the middle of the X pins gave the smallest C_X (752 fF on the OTA before its
+  resizing), but they ran over the switch rows' gate stubs and coupled each half differently to
+  the clocks (XP and XN to GINB 0.38 and 0.08 fF), and the nominal offset read -4.0 to -4.2 mV.
+- Without their shields ALP and ALN lowered C_X by only 3 fF; the shields stay.
+- The input pair under the arrays raised C_X to 769 fF and added 37 fF to the folding nodes.
+- VSS trunks between the island trunks raised C_X by 13 fF.
+- C1L trunks right of the X trunks matched the couplings but raised C_X by 5 fF; the mirror
+  order of the four trunks lengthened the X tracks.
+- Refresh switches in mirror order in one well left the two plates 1.2 fF apart to P2B.

@@ -267,3 +267,64 @@ measurement.
      - comparator bench (BIT delay after CLK rising) at every corner, the logic bench with
        BIT moved 0, 5 and 10 ns, the flow with BIT's input delay at 10 ns, and the d_cosim
        run, whose eight windows all counted as the waveform did. Built.
+
+Review of the noise plan
+------------------------
+
+Once the model read 72.4 to 75.6 dB in the high range, the plan for the first integrator's
+noise and common mode was read again with the specification, the plan, the circuit and the
+noise estimate's code. R26 came from four scratch spectrum runs made after that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - Each opening of S3 or S5 leaves kT Cs (1 + gamma (1 + n) C_X / C_L) a half, which falls
+       only towards kT C_X C2 / (C_X + C2) as C_L grows, so a 36 uV budget at ff_hot is below
+       the floor of the specification's capacitors (43.6 uV high, 25.0 uV low at ff_hot).
+     - serious
+     - The budget is set at tt (38.5 uV high, 24 uV low); ss_cold must meet both rows; ff_hot
+       is recorded against its floor. The design aims at n, C_L with gm in step, and C_X.
+     - spectrum at every corner and range, and the three attempts with their noise split
+       (design notes, "Noise of the first integrator"). Built; the figures of the
+       clean-clone run are in the README. With the charge count the S3 and S5 events read
+       below kT C_X C2 / (C_X + C2), so this floor is the plan's bound, not a hard one.
+   * - R23
+     - A switch slower than the loop leaves the same kT Cs on the island and adds a pole in
+       the loop.
+     - serious
+     - S3 and S5 stay fast.
+     - loop bench (phase_margin_cp20, phase_margin_bare) at every corner. Built; S3 and S5
+       are the 2/0.15 switches of before.
+   * - R24
+     - Degeneration or arbitrary overdrive in the sinks overstates the lever on n; the
+       folding node must stay under about 0.5 V.
+     - moderate
+     - Sinks in strong inversion within the folding node's headroom, n budgeted near 1.
+     - loop bench (DC gain at tt, ss_cold and ff_hot) and the noise split of each attempt.
+       Built: the sinks are 50/2 at 0.26 V of saturation voltage at tt with the folding
+       node at 0.42 V; at 0.5 V the pair went into triode at ff_hot (design notes).
+   * - R25
+     - A replica refresh level removes only the balance-point error of the 35 to 70 mV seen
+       at ss_cold, and RST still held the control node at VBN1.
+     - moderate
+     - A run that logs the common modes in both phases finds the rest first; RST holds the
+       control node at the replica's level.
+     - the probe run at ss_cold and the row first_cm_vcm of the modulator bench (design
+       notes, "First integrator's common mode and the balance replica"). Built; the rest was
+       the refresh plates' wiring to VSS, which multiplied the balance error by 3.5.
+   * - R26
+     - The S3 and S5 events stood 40 % over kT times the series capacitance of C_X and C2 on
+       the schematic and fell as C_X grew.
+     - moderate
+     - The estimate is checked on networks with a known answer and reconciled with the
+       charge count before the attempts are judged.
+     - tests/test_noise.py (five known networks through the estimate's own functions) and
+       the charge-count estimate. Built: the excess came from multiplying noise at GHz by
+       the 1 MHz C_X (design notes, "Charge count of the noise estimate").

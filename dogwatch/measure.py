@@ -251,6 +251,16 @@ def drift(time, signal, t_start, t_end):
     return float(abs(start - end))
 
 
+def largest_deviation(time, signal, times):
+    """Largest magnitude of the signal at the given times."""
+    time, signal = _pair("time", time, "signal", signal)
+    times = _vector("times", times)
+    if times.min() < time[0] or times.max() > time[-1]:
+        raise ValueError(f"{times.min():g} to {times.max():g} s not inside the record "
+                         f"{time[0]:g} to {time[-1]:g} s")
+    return float(np.max(np.abs(np.interp(times, time, signal))))
+
+
 # INTEGRATOR OFFSET
 
 def integrator_offset(samples, gain):

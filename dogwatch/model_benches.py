@@ -90,6 +90,7 @@ def modulator():
                          os.environ["SIGNOFF_NETLIST"], {"lowrange": lowrange, "level": HALF_SCALE})
     spice.run(folder, deck, "modulator")
     bits, level = post.bitstream("mean_error_pct")
+    post.first_common_mode()
     states = post.states(post.run_file("states.txt"), "s1", first=STATE_CYCLE, count=2,
                          step=COUNTED)
     # the first integrator inverts, so x1 is minus its differential output

@@ -35,6 +35,9 @@ LOOP_FIGURES = {
 }
 RAMP_END = 10e-6
 RESET_END = 4e-6
+RELEASE_SAMPLE = 3.74e-6    # late in the P2 in which RST falls, with C3 closing the loop
+RESET_CYCLES = 4            # cycles after RST's release, printed apart
+FIRST_STEADY = 32           # the counted cycles of the modulator deck
 DECISION_MARGIN = 5e-3      # OUT2 closer to zero than this is not judged
 
 
@@ -83,6 +86,25 @@ def bitstream(figure):
     report("decisions_judged", judged)
     report("wrong_decisions", wrong)
     return bits, level
+
+
+def first_common_mode():
+    """The first integrator's output common mode less VCM just before RST falls, which is the
+    level RST leaves, and at the end of each phase of the counted cycles, both judged; and at
+    the end of each phase of the four cycles after RST's release, printed apart. P1 under RST is
+    left out: the OTA is open then and only the reset switches hold its outputs."""
+    data = run_file("common_mode.txt")
+    ends = np.array(sorted(PHASE_ENDS.values()))
+    released = (RESET_END + np.arange(-1, RESET_CYCLES)[:, None] * PERIOD + ends).ravel()
+    released = released[released > RELEASE_SAMPLE]
+    steady = (RESET_END + (FIRST_STEADY + np.arange(COUNTED))[:, None] * PERIOD + ends).ravel()
+    reset = 1e3 * measure.largest_deviation(data["time"], data["cm1"], [RELEASE_SAMPLE])
+    release = 1e3 * measure.largest_deviation(data["time"], data["cm1"], released)
+    settled = 1e3 * measure.largest_deviation(data["time"], data["cm1"], steady)
+    report("cm1_reset_mv", reset)
+    report("cm1_release_mv", release)
+    report("cm1_steady_mv", settled)
+    report("cm1_error_mv", max(reset, settled))
 
 
 def offset():
@@ -209,6 +231,7 @@ def startup():
 
 COMMANDS = {
     "bitstream": bitstream,
+    "first_common_mode": first_common_mode,
     "offset": offset,
     "charge_gain": charge_gain,
     "calshift": calshift,

@@ -190,6 +190,30 @@ def test_wrong_decisions_garbled():
         measure.wrong_decisions(time, difference, clock, bit, 0.9, 5e-3, 250e-9, 0)
 
 
+# LARGEST DEVIATION
+
+def test_largest_deviation_either_sign():
+    time = np.linspace(0, 10, 11)
+    signal = np.where(time < 5, 0.002, -0.007)
+    assert measure.largest_deviation(time, signal, [1, 2, 6]) == pytest.approx(0.007)
+    assert measure.largest_deviation(time, signal, [1, 2]) == pytest.approx(0.002)
+
+
+@pytest.mark.parametrize("times", [[-1, 5], [5, 11], []])
+def test_largest_deviation_outside_record(times):
+    time = np.linspace(0, 10, 11)
+    with pytest.raises(ValueError):
+        measure.largest_deviation(time, time, times)
+
+
+def test_largest_deviation_nan():
+    time = np.linspace(0, 10, 11)
+    signal = np.zeros(11)
+    signal[4] = np.nan
+    with pytest.raises(ValueError):
+        measure.largest_deviation(time, signal, [2, 8])
+
+
 # DRIFT
 
 def test_drift_either_way():

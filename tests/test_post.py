@@ -136,6 +136,52 @@ def test_bitstream_missing_level_fails(run_dir):
         post.bitstream("error_pct")
 
 
+# FIRST INTEGRATOR COMMON MODE
+
+def common_mode_record(reset_mv, steady_mv, end=293.5e-6, release_mv=None):
+    """cm1 at reset_mv from 3.7 us, at release_mv (reset_mv if not given) from 3.75 to 8 us and
+    at steady_mv after, with 50 mV before 3.7 us, in P1 under RST, and mid-phase, where the
+    figures must not look."""
+    release_mv = reset_mv if release_mv is None else release_mv
+    time = np.arange(0, end, 10e-9)
+    cm = np.where(time < 8e-6, release_mv, steady_mv) * 1e-3
+    cm[time < 3.75e-6] = reset_mv * 1e-3
+    phase = time % post.PERIOD
+    cm[(phase > 0.2e-6) & (phase < 0.3e-6)] = 0.05
+    cm[time < 3.7e-6] = 0.05
+    return {"time": time, "cm1": cm}
+
+
+def test_first_common_mode(run_dir, capsys):
+    write(run_dir, "common_mode.txt", common_mode_record(-12.0, 3.0))
+    post.first_common_mode()
+    values = figures(capsys)
+    assert values["cm1_reset_mv"] == pytest.approx(12.0)
+    assert values["cm1_release_mv"] == pytest.approx(12.0)
+    assert values["cm1_steady_mv"] == pytest.approx(3.0)
+    assert values["cm1_error_mv"] == pytest.approx(12.0)
+
+
+def test_first_common_mode_after_release_is_printed_apart(run_dir, capsys):
+    write(run_dir, "common_mode.txt", common_mode_record(2.0, 3.0, release_mv=-15.0))
+    post.first_common_mode()
+    values = figures(capsys)
+    assert values["cm1_reset_mv"] == pytest.approx(2.0)
+    assert values["cm1_release_mv"] == pytest.approx(15.0)
+    assert values["cm1_error_mv"] == pytest.approx(3.0)
+
+
+def test_first_common_mode_short_record_fails(run_dir):
+    write(run_dir, "common_mode.txt", common_mode_record(1.0, 1.0, end=200e-6))
+    with pytest.raises(ValueError, match="not inside the record"):
+        post.first_common_mode()
+
+
+def test_first_common_mode_missing_record_fails(run_dir):
+    with pytest.raises(ValueError, match="no such file"):
+        post.first_common_mode()
+
+
 # INTEGRATOR STATES
 
 def test_offset_from_slope_over_two_cycles(run_dir, capsys):

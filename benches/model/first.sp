@@ -67,7 +67,7 @@ Xtrim vdd 0 dacp dacn code code code code code code vtrim trim_dac
 Xdut vdd 0 inp inn vcm vcmx vtrim ref1p ref1n range cal rsts rstsb
 + p1 p1b p1e p1eb p2 p2b p2e p2eb s3 s4 s5 xp xn out1p out1n out1p out1n cmfb_dut
 + vbp1 vbn1 vrn1 vrp1
-+ dut_gnp dut_gnn dut_gpp dut_gpn dut_gnp dut_gnn dut_gpp dut_gpn cds_integrator
++ dut_gnp dut_gnn dut_gpp dut_gpn dut_gnp dut_gnn dut_gpp dut_gpn vbal1 cds_integrator
 Xref1 vdd 0 vrefp vrefn vcm db d p1r p1rb p2 p2b ref1p ref1n ref_switches
 
 * NEXT STAGE

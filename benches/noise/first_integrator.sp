@@ -4,7 +4,7 @@ dogwatch_adc first integrator noise in the transfer and dump networks
 .param p2level={phase < 1.5 ? 0 : vdd}
 Vsupply vdd 0 {vdd}
 .include benches/supplies.inc
-Xbias vdd 0 ibias vcm vcmx vbp1 vbn1 vrn1 vrp1 vbp2 vbn2 bias
+Xbias vdd 0 ibias vcm vcmx vbp1 vbn1 vrn1 vrp1 vbp2 vbn2 vbal1 bias
 
 * STATIC PHASES
 * Phase 1 is the transfer network (S3 joins C2, S4 holds C3 at VCMX, plates on the input, the
@@ -39,7 +39,7 @@ Vt5 trim5 0 {vdd*(floor(trimcode/32) - 2*floor(trimcode/64))}
 Xdut vdd 0 inp inn vcm vcmx vtrim ref1p ref1n lowrange cal rsts rstsb
 + p1 p1b p1 p1b p2 p2b p2 p2b p1 p1 p2 xp xn out1p out1n out1p out1n cmfb1
 + vbp1 vbn1 vrn1 vrp1
-+ gnp1 gnn1 gpp1 gpn1 gnp1 gnn1 gpp1 gpn1 cds_integrator
++ gnp1 gnn1 gpp1 gpn1 gnp1 gnn1 gpp1 gpn1 vbal1 cds_integrator
 Xref1 vdd 0 vrefp vrefn vcm db d p1 p1b p2 p2b ref1p ref1n ref_switches
 Xtrim vdd 0 vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 vtrim trim_dac
 
@@ -54,22 +54,22 @@ Xint2 vdd 0 out1p out1n x2p x2n out2p out2n out2p out2n cmfb2 vcm vcm vcm vcmx r
 * make no noise.
 Lxp xp vcmx 1T
 Lxn xn vcmx 1T
-Lout1p out1p vcm 1T
-Lout1n out1n vcm 1T
-Lcmfb1 cmfb1 vbn1 1T
+Lout1p out1p mout1p 1T
+Lout1n out1n mout1n 1T
+Vbalance_p mout1p vcm 0
+Vbalance_n mout1n vcm 0
+Lcmfb1 cmfb1 cmfb1_level 1T
+Vbalance_level cmfb1_level 0 0.85
 Lx2p x2p vcmx 1T
 Lx2n x2n vcmx 1T
 Lout2p out2p vcm 1T
 Lout2n out2n vcm 1T
 Lcmfb2 cmfb2 vbn2 1T
 
+.include benches/balance.inc
+
 * RUN
-* The differential virtual-ground noise density of every generator is written to a raw file.
-.control
-set num_threads=1
-noise v(xp,xn) vin_src dec 20 10 100G 1
-print onoise_total
-setplot noise1
-write noise.raw
-.endc
+* dogwatch/noise.py adds a noiseless probe of the charge on P in the transfer network and on R in
+* the dump network, and the .noise run of that probe, since the probe's weights are the
+* capacitors on those nodes in the netlist under test.
 .end

@@ -47,17 +47,20 @@ capacitors of both integrators, so their output common modes start settled.
 
 The first integrator is drawn by layout/cds_integrator.py, one klayout.db script, from the
 kit's own KLayout device cells. `make layout` writes build/gds/cds_integrator.gds. The cell is
-287.0 by 394.0 um (113,097 um2).
+352.3 by 381.2 um (134,298 um2).
 
 ![cds_integrator layout](doc/cds_integrator_layout.png)
 
-- The input pair stands in ABBA order with a dummy at each end, in its own well.
+- The input pair stands in ABBA order over 24 fingers a side, with two dummy fingers at each
+  end, in its own well.
 - C1, C1L and CR of both halves share one common-centroid array, and C2 and C3 of both halves
   another, each inside a ring of dummy units. CT sits beside its dummy.
 - Every group of devices has its guard ring, and every port is labelled on metal 4 in the top
   cell.
-- The virtual grounds, the plates that S3 and S5 join to them, the floating plates of C1L, the
-  CMFB control node and the plates of the CMFB's switched capacitors have VSS shield tracks.
+- The plates that S3 and S5 join to the virtual grounds, the floating plates of C1L and the CMFB
+  control node have VSS shield tracks. The virtual grounds keep two empty tracks either side.
+- The CMFB's switched capacitors stand right above their switches, at the right end of the
+  switch rows, and each of their plates has one short track and no trunk.
 
 signoff/cds_integrator.toml checks the cell with the kit's KLayout DRC deck and Magic's full
 rules, matches it in netgen and simulates its extracted netlist. `make lvs-klayout` runs the
@@ -95,11 +98,14 @@ bench runs them itself at its corner and range through the netlists that signoff
 leak1 is 0, since C2 is never reset and finite gain enters each cycle as C_X times the
 difference of the dump and transfer errors. A run with 20 pF on X leaked under 2e-5 a cycle,
 where C_X/(C2 A) would predict 7e-4. The noise is an estimate (dogwatch/noise.py, decks in
-benches/noise/). It comes from .noise of the first integrator in its transfer and dump networks
-at the design's own C_X, each generator weighted for the difference of two samples 500 ns
-apart, and from kT/C of every capacitor plate event, and it drives the model's seeded
-Gaussian generator. ngspice has no periodic noise analysis, so every noise figure is an
-estimate and says so.
+benches/noise/). It comes from .noise of the charge that the first integrator's transfer and
+dump networks leave on the plates that S3 and S5 open, each generator weighted for the
+difference of two samples 500 ns apart and divided by C_in, and from kT/C of every capacitor
+plate event, and it drives the model's seeded Gaussian generator. Both decks first search the
+CMFB control level at which the OTA balances with its outputs at VCM. The estimate prints the
+first OTA's share by device group and, on the extracted core, the schematic's C_X beside the
+extracted one; tests/test_noise.py checks it on five networks with a known answer. ngspice has
+no periodic noise analysis, so every noise figure is an estimate and says so.
 
 | bench | what it runs | rows |
 |---|---|---|
