@@ -97,7 +97,7 @@ Operating conditions
 Results
 -------
 
-Every figure below is from the clean-clone .ci/run of commit 60ad00e with an empty HOME. The
+Every figure below is from the clean-clone .ci/run of commit 5bc8673 with an empty HOME. The
 first integrator is simulated as extracted from its layout (capacitance only) and the other
 blocks as schematics, with ngspice 45 at tt, ss_cold and ff_hot. Model figures come from the
 real-number model with parameters from block runs at the same corner. RTL and flow figures
@@ -109,16 +109,13 @@ nearest its limit over every corner, range and sample.
 Rows missed
 ~~~~~~~~~~~
 
-- sndr_high and sndr_low. The model reads 72.4 to 75.6 dB in the high range and 71.5 to 74.4
-  dB in the low range, because the estimated noise is about twice the plan's budget (see
-  Noise). A sizing study of the first OTA reached 64.8 uV on the schematic at ff_hot in the
-  high range, against 82.8 uV for the schematic as it stands and 36 uV budgeted.
-- model_agreement. Two counts (1.56 % FS) at ss_cold in the low range and one count or less
-  elsewhere. The DC errors free of count steps agree within 0.06 % FS at every corner
-  (model_dc_agreement); the two bitstreams part within the first 47 cycles, so the count that
-  each 256-cycle mean lands on is left to chance.
-- startup. 38.3 us at tt, and no figure at ss_cold and ff_hot, where both integrators' common
-  modes come within 50 mV of VCM only 59.5 us after the supply ramp.
+- sndr_high and sndr_low at ff_hot. The model reads 76.04 dB in the high range and 75.04 dB in
+  the low range there, with 49.9 and 28.1 uV of estimated noise against floors of 43.6 and 25.0
+  uV (see Noise). Both rows are met at tt (78.13 and 77.12 dB) and ss_cold (80.55 and 79.41 dB).
+  Three attempts are recorded in the design notes ("Noise of the first integrator").
+- startup. 30.3 us at ss_cold, and no figure at tt and ff_hot, where the second integrator's
+  common mode sits 24 mV above VCM and each comparator decision kicks it about 35 mV further,
+  past the row's 50 mV.
 
 Model parameters
 ----------------
@@ -181,7 +178,7 @@ The noise is an estimate. ngspice has no periodic noise analysis and its devices
 transient, so the model's noise comes from .noise of the charge that the first integrator's
 transfer and dump networks leave on the plates S3 and S5 open, at the operating point where its
 CMFB balances, and from kT/C of each plate event. Input-referred, in 1.95 kHz, in uV rms, on the
-extracted first integrator, from the spectrum runs of the clean-clone run of CICOMMIT:
+extracted first integrator, from the spectrum runs of the clean-clone run of 5bc8673:
 
 .. list-table::
    :header-rows: 1

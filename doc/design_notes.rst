@@ -424,8 +424,52 @@ What each attempt taught:
   (0.173 % at ff_hot), and the modulator drew 1.37 mW at tt, inside the 2.0 mW that leaves 20 %
   of the 2.5 mW row.
 
-Attempt 3 is the design. At ff_hot it stays above its floor in both ranges; the rows stand in
-signoff/pending with its figures. Findings along the way:
+Attempt 3 is the design. Drawn and extracted, with C_X at 784 fF against 608 fF on the
+schematic at tt, it reads in the clean-clone run of 5bc8673 (model, noise estimated):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Total, uV
+     - OTA, S3, S5, uV
+     - Floor, uV
+     - SNDR, dB
+   * - tt, high
+     - 39.5
+     - 18.9, 16.2, 16.5
+     - 36.1
+     - 78.13, met
+   * - ss_cold, high
+     - 30.5
+     - 12.9, 12.4, 12.3
+     - not given
+     - 80.55, met
+   * - ff_hot, high
+     - 49.9
+     - 27.2, 20.5, 20.4
+     - 43.6
+     - 76.04, missed
+   * - tt, low
+     - 22.3
+     - 10.7, 8.2, 8.4
+     - 20.8
+     - 77.12, met
+   * - ss_cold, low
+     - 17.3
+     - 7.3, 6.2, 6.2
+     - not given
+     - 79.41, met
+   * - ff_hot, low
+     - 28.1
+     - 15.2, 10.4, 10.4
+     - 25.0
+     - 75.04, missed
+
+The extracted core reads 3.5 uV more than the schematic at tt, seven tenths of it in the S3 and S5
+events, which grow with the routing's capacitance to ground on X. At ff_hot both ranges stay
+above their floor, and sndr_high and sndr_low stand in signoff/pending with these figures.
+Findings along the way:
 
 - Input pair in 25 um fingers: the resistors of the model's body network gave as much noise as
   the channel (7.4 against 7.5 uV a device at tt). Fingers of 6.25 um bring them to half the

@@ -65,7 +65,7 @@ kit's own KLayout device cells. `make layout` writes build/gds/cds_integrator.gd
 signoff/cds_integrator.toml checks the cell with the kit's KLayout DRC deck and Magic's full
 rules, matches it in netgen and simulates its extracted netlist. `make lvs-klayout` runs the
 kit's KLayout LVS deck and fails on any mismatch or missing report. CI runs both. Every bench of
-signoff/dogwatch.toml simulates the extracted netlist (capacitance only), which holds 210
+signoff/dogwatch.toml simulates the extracted netlist (capacitance only), which holds 312
 MOSFETs against the schematic's 130 instances. The picture is drawn from the GDS by
 layout/render.py.
 
@@ -155,43 +155,44 @@ bench, and every other block as its schematic, with ngspice 45 at the corners tt
 ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). Rows marked
 model come from the real-number model with parameters from block runs at the same corner,
 and its noise is an estimate. "Worst" is the worst corner, range or sample, and every figure
-below is from the clean-clone .ci/run of commit 60ad00e with an empty HOME (doc/datasheet.rst
+below is from the clean-clone .ci/run of commit 5bc8673 with an empty HOME (doc/datasheet.rst
 has every row).
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
 | bitstream_mean at half scale, both ranges | 1 % FS | 0.78 % FS (one count) | modulator |
-| model_agreement, same 256 cycles (model) | 1 % FS | 1.56 % FS (two counts) at ss_cold, low range; missed | modulator |
-| model_dc_agreement, free of count steps (model) | 0.2 % FS | 0.054 % FS | modulator, tt, low range |
+| model_agreement, same 256 cycles (model) | 1 % FS | 0.78 % FS (one count) | modulator |
+| model_dc_agreement, free of count steps (model) | 0.2 % FS | 0.032 % FS | modulator, tt, low range |
 | wrong_decisions, half-scale and tracking runs | 0 | 0 in all 12 runs | modulator, tracking |
 | dc_tracking at -3/4, 0 and +1/4 FS, both ranges | 1 % FS | 0.78 % FS (one count) | tracking, tt |
-| power at 1.8 V, 27 C | 2.5 mW | 0.82 mW | tracking, tt |
-| startup | 50 us | 38.3 us at tt; no figure at ss_cold and ff_hot, missed | startup |
-| offset_pretrim, 3 sigma over 16 mismatch samples | 1.5 mV | 0.84 mV | offset, ff_hot |
-| offset_cm_settled | 10 mV | 8.6 mV | offset, ss_cold |
-| charge_gain_cp, change from 0 to 20 pF at X | 0.3 % | 0.158 % | charge_gain, ff_hot |
-| charge_gain_cm_settled | 10 mV | 8.6 mV | charge_gain, ss_cold |
-| phase_margin_cp20 | 55 deg | 89.0 deg | loop, ff_hot |
-| phase_margin_bare, transfer and hold networks | 45 deg | 73.1 deg | loop, ss_cold |
-| cm_phase_margin | 45 deg | 74.6 deg | loop, ff_hot |
-| booster_margin_first, every booster loop | 45 deg | 68.4 deg | loop, ff_hot |
+| power at 1.8 V, 27 C | 2.5 mW | 1.44 mW | tracking, tt |
+| startup | 50 us | 30.3 us at ss_cold; no figure at tt and ff_hot, missed | startup |
+| offset_pretrim, 3 sigma over 16 mismatch samples | 1.5 mV | 0.37 mV | offset, ff_hot |
+| offset_cm_settled | 10 mV | 4.1 mV | offset, ff_hot |
+| charge_gain_cp, change from 0 to 20 pF at X | 0.3 % | 0.209 % | charge_gain, ff_hot |
+| charge_gain_cm_settled | 10 mV | 0.27 mV | charge_gain, ss_cold |
+| phase_margin_cp20 | 55 deg | 85.7 deg | loop, ss_cold |
+| phase_margin_bare, transfer and hold networks | 45 deg | 64.0 deg | loop, ff_hot |
+| cm_phase_margin | 45 deg | 66.9 deg | loop, ss_cold |
+| booster_margin_first, every booster loop | 45 deg | 59.1 deg | loop, ff_hot |
 | phase_margin_second | 45 deg | 89.7 deg | loop2, ff_hot |
 | cm_phase_margin_second | 45 deg | 80.8 deg | loop2, ff_hot |
 | clock_gap_p1_p2, s3_s5, s4_s5, p1r_p2 (R2, R5) | 3 ns | 5.62 ns | clock_gen, ff_hot |
+| first_cm_vcm, first integrator's output common mode | 10 mV | 9.8 mV | modulator, ff_hot, high range |
 | trim_monotonic, 8 mismatch samples a corner | rising | rising in all 24 | trim_taps |
-| trim_step, input-referred | 85 to 115 uV | 93.8 uV (ff_hot) to 103.75 uV | trim |
-| cal_input_shift, 4 samples a corner (R15) | 15 uV | 0.30 uV | calshift, ff_hot |
-| calshift_cm_settled and trim_cm_settled | 10 mV | 8.7 and 8.4 mV | calshift, trim, ss_cold |
+| trim_step, input-referred | 85 to 115 uV | 93.7 uV (ff_hot) to 106.7 uV (ss_cold) | trim |
+| cal_input_shift, 4 samples a corner (R15) | 15 uV | 0.11 uV | calshift, ss_cold |
+| calshift_cm_settled and trim_cm_settled | 10 mV | 3.0 and 3.7 mV | calshift at ss_cold, trim at tt |
 | comparator_offset, 3 sigma over 16 samples | 20 mV | 9.4 mV | comparator, ss_cold |
 | comparator_decision, 1 mV | 5 ns | 0.88 ns | comparator, ss_cold |
 | bit_delay after CLK rising (R21) | 10 ns | 7.9 ns | comparator, ss_cold |
 | bias currents | design value within 15 % | 9 % off (ibn2, ff_hot) | bias |
 | bias_vcmx | 0.35 to 0.45 V | 0.3999 V | bias |
-| residual_offset from plus and minus 1.5 mV (model) | 150 uV | 35.7 uV | calibration, ss_cold, high range |
+| residual_offset from plus and minus 1.5 mV (model) | 150 uV | 43.5 uV | calibration, ff_hot, high range |
 | calibration_vs_exhaustive, stretch (model) | 2 LSB | 0 | calibration |
-| sndr_high, -6 dBFS 600 Hz (model, noise estimated) | 78 dB | 72.4 dB at ff_hot; missed | spectrum |
-| sndr_low (model, noise estimated) | 76 dB | 71.5 dB at ff_hot; missed | spectrum |
-| overload_swing_first and second, 0.9 FS sine (model) | 0.25 and 0.45 V | 0.227 and 0.376 V | spectrum |
+| sndr_high, -6 dBFS 600 Hz (model, noise estimated) | 78 dB | 78.13 dB at tt, 80.55 at ss_cold met; 76.04 dB at ff_hot, missed | spectrum |
+| sndr_low (model, noise estimated) | 76 dB | 77.12 dB at tt, 79.41 at ss_cold met; 75.04 dB at ff_hot, missed | spectrum |
+| overload_swing_first and second, 0.9 FS sine (model) | 0.25 and 0.45 V | 0.221 and 0.354 V | spectrum |
 | logic_bench and logic_reset | 0 | 0 and 0 | logic |
 | flow_violations | 0 | 0 | flow |
 | setup and hold slack, slow and fast, 5 % derate | 0 ns | 0.127 ns (hold, fast) | flow |
@@ -199,14 +200,15 @@ has every row).
 The same run's signoff/cds_integrator.toml passed KLayout and Magic DRC, netgen LVS, the planted
 layout fault and phase_margin_cp20 on the drawn core alone, and signoff/passives.toml passed
 its three rows at the crossings of transistor and passive corners (hold margin, booster margin,
-VCMX). signoff/dogwatch.toml ended SIGNOFF OPEN with startup, model_agreement, sndr_high and
-sndr_low failing, all of them in signoff/pending, and caught its three planted faults (S4
+VCMX). signoff/dogwatch.toml ended SIGNOFF OPEN with 46 of 49 spec items passed and startup,
+sndr_high and sndr_low failing, all of them in signoff/pending, and caught its three planted faults (S4
 driven from S5, the trim string's ends exchanged, the last count at the lower neighbour).
 
 `make crossings`, outside CI, runs the shortest bench of each block once at six crossings of
 process, supply, temperature and passives that the specification's ranges allow. Its run of
-commit d1cd71d, on the extracted first integrator, met all 144 row verdicts; doc/crossings.rst
-holds every figure.
+commit d1cd71d, on the extracted first integrator before its resizing, met all 144 row
+verdicts. On the resized OTA only the loop bench was run at the six crossings, and it met all
+24 of its verdicts with a DC gain of 90.9 dB or more; doc/crossings.rst holds every figure.
 
 ## Use
 
@@ -238,7 +240,11 @@ code is in dogwatch/ and its tests are in tests/.
 
 ## Simulation time
 
-CI runs `make check`. On this 8-core machine a clean-clone .ci/run with an empty HOME took
+CI runs `make check`. On this 8-core machine a clean-clone .ci/run of commit 5bc8673, with the
+resized first OTA and the balance bisection in the noise decks, took 3,016 s (50 minutes) with an
+empty HOME and ended green, signoff/dogwatch.toml at SIGNOFF OPEN with 46 of 49 spec items
+passed and startup, sndr_high and sndr_low failing, all in signoff/pending. Earlier runs
+with an empty HOME took
 2,400 s (40 minutes) for commit 60ad00e and 2,941 s (49 minutes) for commit 134e3b6, the tree
 before it, run one after the other. Both ended green with signoff/dogwatch.toml at SIGNOFF OPEN,
 44 of 48 spec items passed and the same four rows failing, all in signoff/pending. A third
@@ -349,27 +355,31 @@ quarter within the hour; compare trees only side by side.
 Everything not yet met or not yet built stands in signoff/pending with its reason, and CI prints
 that list.
 
-- startup is met at tt (38.3 us) but gives no figure at ss_cold and ff_hot, where both common
-  modes come within 50 mV of VCM for good only 59.5 us after the supply ramp. The first
-  integrator's common mode sits 35 to 70 mV below VCM at ss_cold, and the second integrator's
-  rises with each comparator decision (design notes, "Start-up common mode"). Seven variants
-  are recorded there.
-- sndr_high and sndr_low are missed by the model (72.4 and 71.5 dB at ff_hot), because the
-  estimated noise is about twice the plan's budget. The first OTA's white noise at the
-  virtual ground, mostly from its folding sinks, and the S3 and S5 switch events exceed what
-  the specification's capacitors leave; a sizing study on the schematic reached 64.8 uV at
-  ff_hot against 36 uV budgeted (design notes, "Noise of the first integrator"). One attempt
-  is recorded.
-- model_agreement is missed by two counts at ss_cold in the low range, while the DC errors
-  free of count steps agree within 0.06 % FS; three variants are recorded (design notes,
-  "Model agreement on the 256-cycle mean").
-- The extracted first integrator has a systematic offset of 148 to 306 uV at the crossings
-  and 490 uV nominal at ff_hot in the block runs, from unequal couplings onto the floating C1L
-  plates (design notes, "Systematic offset of the extracted core"). It lies inside the offset
-  row and the trim's span.
-- `make noise-seeds`, `make crossings` and `make cosim` were not run in this round. The
-  crossings were last run on commit d1cd71d, before the offset and trim benches took KLU, and
-  the d_cosim deck still carries all eleven time-step guides.
+- startup is met at ss_cold (30.3 us) and gives no figure at tt and ff_hot. The first
+  integrator's common mode now settles within 2 mV of VCM, but the second integrator's sits
+  24 mV above VCM and each comparator decision kicks it about 35 mV further, past the row's
+  50 mV, to the end of the record (design notes, "Start-up common mode", seven variants).
+- sndr_high and sndr_low are met at tt and ss_cold and missed at ff_hot (76.04 and 75.04 dB),
+  above the floors of 43.6 and 25.0 uV that the specification's capacitors leave there; three
+  attempts are recorded (design notes, "Noise of the first integrator").
+- In the first cycles after RST's release the first integrator's common mode still steps by a
+  few mV (cm1_release_mv, printed by the modulator bench and not judged by first_cm_vcm, which
+  judges the level RST leaves and the counted cycles as the plan states them). The start from
+  reset is the next piece of work.
+- The noise total keeps the plates at their kT/C bound; counted by the charge they leave, as
+  S3 and S5 are, they give about half, and the estimate prints that total beside it. Neither
+  has been checked against a transient noise run, which ngspice cannot make of device noise.
+- Magic's extraction puts about 0.19 fF/um of MIM perimeter between each unit's top plate and
+  its own bottom plate, on top of the kit model's own perimeter term, about 10 fF a unit and
+  30 fF on each virtual ground. This may be counted twice; it was not checked against a field
+  solver.
+- The initial conditions of the first integrator's CMFB control in the trim, calshift,
+  charge-gain, modulator and block-run decks still name 0.67 V, the level before the OTA's
+  resizing, where the balance now sits near 0.86 V; RST brings the node to VBAL1 before any
+  window, and their rows hold. In the offset bench the stale level left one ff_hot sample 11 mV
+  off at its window and is now 0.86 V.
+- `make noise-seeds` and `make cosim` were not run in this round, and `make crossings` ran only
+  the loop bench, on the resized OTA (doc/crossings.rst).
 - Numerical resolution, found while making the benches cheaper and not changed: at ff_hot one
   offset sample read 198 uV with a 20 ns step limit and 114 uV with 10 ns, so single samples
   there resolve only to tens of uV; the CAL bench's offset at VCM moved by up to 140 uV with the
@@ -381,12 +391,6 @@ that list.
   runs").
 - benches/logic_bench.py builds its Verilator model with two jobs, where every other build and
   run holds to one.
-- Found while building the model's block runs and not changed: RST leaves the first
-  integrator's output common mode 75 mV (tt) to 215 mV (ss_cold) below its settled level, so
-  the offset bench's first windows may read about a fifth high (its offset_cm_settled row
-  holds the common mode within 10 mV of its final value at the window's start); the offset
-  bench's load integrator sees its reference step with D moving at 995 ns, inside its
-  transfer; the charge-gain bench's error and motion figures are at the resolution of the
-  default reltol; and the comment on the first OTA's output compensation in
-  circuits/cds_integrator.spice still names 21 um squares of 0.9 pF, where the devices are 12
-  by 12 um.
+- Found while building the model's block runs and not changed: the offset bench's load
+  integrator sees its reference step with D moving at 995 ns, inside its transfer, and the
+  charge-gain bench's error and motion figures are at the resolution of the default reltol.
