@@ -443,7 +443,7 @@ schematic at tt, it reads in the clean-clone run of 5bc8673 (model, noise estima
    * - ss_cold, high
      - 30.5
      - 12.9, 12.4, 12.3
-     - not given
+     - not computed
      - 80.55, met
    * - ff_hot, high
      - 49.9
@@ -458,7 +458,7 @@ schematic at tt, it reads in the clean-clone run of 5bc8673 (model, noise estima
    * - ss_cold, low
      - 17.3
      - 7.3, 6.2, 6.2
-     - not given
+     - not computed
      - 79.41, met
    * - ff_hot, low
      - 28.1

@@ -198,10 +198,10 @@ has every row).
 | setup and hold slack, slow and fast, 5 % derate | 0 ns | 0.127 ns (hold, fast) | flow |
 
 The same run's signoff/cds_integrator.toml passed KLayout and Magic DRC, netgen LVS, the planted
-layout fault and phase_margin_cp20 on the drawn core alone, and signoff/passives.toml passed
-its three rows at the crossings of transistor and passive corners (hold margin, booster margin,
-VCMX). signoff/dogwatch.toml ended SIGNOFF OPEN with 46 of 49 spec items passed and startup,
-sndr_high and sndr_low failing, all of them in signoff/pending, and caught its three planted faults (S4
+layout fault and phase_margin_cp20 on the drawn core alone, and signoff/passives.toml passed its
+three rows at the crossings of transistor and passive corners (hold margin, booster margin, VCMX).
+signoff/dogwatch.toml ended SIGNOFF OPEN with 46 of 49 spec items passed and startup, sndr_high
+and sndr_low failing, all of them in signoff/pending, and caught its three planted faults (S4
 driven from S5, the trim string's ends exchanged, the last count at the lower neighbour).
 
 `make crossings`, outside CI, runs the shortest bench of each block once at six crossings of
@@ -243,17 +243,18 @@ code is in dogwatch/ and its tests are in tests/.
 CI runs `make check`. On this 8-core machine a clean-clone .ci/run of commit 5bc8673, with the
 resized first OTA and the balance bisection in the noise decks, took 3,016 s (50 minutes) with an
 empty HOME and ended green, signoff/dogwatch.toml at SIGNOFF OPEN with 46 of 49 spec items
-passed and startup, sndr_high and sndr_low failing, all in signoff/pending. Earlier runs
-with an empty HOME took
-2,400 s (40 minutes) for commit 60ad00e and 2,941 s (49 minutes) for commit 134e3b6, the tree
-before it, run one after the other. Both ended green with signoff/dogwatch.toml at SIGNOFF OPEN,
-44 of 48 spec items passed and the same four rows failing, all in signoff/pending. A third
-clean-clone run, of commit 2d19073 (the same decks, with these records), took 2,944 s
-(49 minutes) an hour later, with 316 run-minutes for the same runs, so this machine's speed
-drifts by a fifth or more within hours; the table below compares the two runs made back to
-back. Machines of
-the project's kind differ a good deal: on other machines 134e3b6 took 127 minutes and 22af9f6,
-with the same circuits, 88.
+passed and startup, sndr_high and sndr_low failing, all in signoff/pending. Of that time the
+spec group of signoff/dogwatch.toml took 2,206 s and its planted faults 606 s; the run folders
+were not kept, so the table below is of the earlier runs.
+
+Earlier clean-clone runs with an empty HOME took 2,400 s (40 minutes) for commit 60ad00e and
+2,941 s (49 minutes) for commit 134e3b6, the tree before it, run one after the other. Both ended
+green with signoff/dogwatch.toml at SIGNOFF OPEN, 44 of 48 spec items passed and the same four
+rows failing, all in signoff/pending. A third clean-clone run, of commit 2d19073 (the same decks,
+with these records), took 2,944 s (49 minutes) an hour later, with 316 run-minutes for the same
+runs, so this machine's speed drifts by a fifth or more within hours; the table below compares
+the two runs made back to back. Machines of the project's kind differ a good deal: on other
+machines 134e3b6 took 127 minutes and 22af9f6, with the same circuits, 88.
 
 ### Where the time goes
 
