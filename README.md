@@ -247,6 +247,10 @@ passed and startup, sndr_high and sndr_low failing, all in signoff/pending. Of t
 spec group of signoff/dogwatch.toml took 2,206 s and its planted faults 606 s; the run folders
 were not kept, so the table below is of the earlier runs.
 
+A second clean-clone run, of commit 7fd01d6 (5bc8673 with these records), took 3,592 s
+(60 minutes) on the same machine with the same verdicts, its spec group 2,598 s and its planted
+faults 739 s, so the machine was a fifth slower than an hour before.
+
 Earlier clean-clone runs with an empty HOME took 2,400 s (40 minutes) for commit 60ad00e and
 2,941 s (49 minutes) for commit 134e3b6, the tree before it, run one after the other. Both ended
 green with signoff/dogwatch.toml at SIGNOFF OPEN, 44 of 48 spec items passed and the same four
