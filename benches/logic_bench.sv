@@ -10,7 +10,8 @@ module logic_bench;
 
     // MODEL PARAMETERS
     real input_gain = 0.0;
-    real offset1 = 0.0;
+    real offset_cal1 = 0.0;
+    bit  offset_cal1_read = 1'b0;
     real fullscale_file = 0.0;
     real trim_charge [64];
     bit  trim_read [64];
@@ -65,7 +66,10 @@ module logic_bench;
             if ($sscanf(line, "%s %f", name, value) != 2)
                 $fatal(1, "logic_bench: unreadable line in %s: %s", path, line);
             if (name == "input_gain") input_gain = value;
-            else if (name == "offset1") offset1 = value;
+            else if (name == "offset_cal1") begin
+                offset_cal1 = value;
+                offset_cal1_read = 1'b1;
+            end
             else if (name == "fullscale_v") fullscale_file = value;
             else if ($sscanf(name, "trim_code_%d", code) == 1 && code >= 0 && code < 64) begin
                 trim_charge[code] = value;
@@ -77,18 +81,19 @@ module logic_bench;
         for (int k = 0; k < 64; k++)
             if (!trim_read[k]) $fatal(1, "logic_bench: %s gives no trim_code_%0d", path, k);
         if (input_gain <= 0.0) $fatal(1, "logic_bench: %s gives no input_gain", path);
+        if (!offset_cal1_read) $fatal(1, "logic_bench: %s gives no offset_cal1", path);
         if (fullscale_file != 0.0 && fullscale_file != fullscale)
             $fatal(1, "logic_bench: %s is for a %.2f V full scale", path, fullscale_file);
     endtask
 
     // EXHAUSTIVE CODE
-    // The input-referred offset that a code adds, and the code that leaves the least total
+    // The input-referred offset that a code adds in CAL, and the code that leaves the least total
     function automatic real magnitude(real value);
         return value < 0.0 ? -value : value;
     endfunction
 
     function automatic real trim_offset(int code);
-        return (offset1 + trim_charge[code]) * fullscale / input_gain;
+        return (offset_cal1 + trim_charge[code]) * fullscale / input_gain;
     endfunction
 
     function automatic int nearest_code(real injected);

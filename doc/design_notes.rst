@@ -288,9 +288,58 @@ a copy of it. Dropping only the couplings of the floating plates of C1L, ALP and
 the OTA's inner nodes left 196 to 240 uV. ALP and ALN float in the high range, so any charge
 a switching edge puts on them goes through C1L to the virtual ground. Their couplings to P1,
 P1B, GIN and GINB differ between the halves by 0.1 to 0.35 fF, with their VSS shields in
-place. The offset is well inside the 1.5 mV row and the trim's span, and nothing was changed
-for it in this round; holding those plates at VCM in the high range, or a closer match of
-their tracks, are the candidates.
+place. The offset is well inside the 1.5 mV row and the trim's span, and it was left in place
+on the reasoning that the start-up search removes it. That holds only where CAL sees the same
+offset, and it did not (next entry).
+
+Offset seen in CAL
+------------------
+
+The start-up search nulls the offset that the first integrator shows with CAL high, and the
+pins see the one with CAL low. On the extracted core the two differed by 419 uV at tt in the
+high range (offset bench, no mismatch, plain ngspice on a copy of its run: -21.4 uV with CAL
+low, -440.2 uV with CAL high), where the schematic core differs by about 1 uV. CAL chose which
+gate lines switched. GIN and GINB put the pins on the input plates outside CAL, GCAL and GCALB
+put VCM there in CAL, each in one mode only. In the high range the floating plates of C1L
+couple to those lines unequally between the halves (GCAL 0.05 fF, GIN 0.03 fF in the
+extraction), and each edge's charge reaches the virtual ground through C1L. At a 1.8 V swing
+into 0.2 pF every 0.01 fF of difference is about 90 uV at the input, so each mode kept a
+systematic offset of its own. No bench compared the two: the CAL bench holds CAL high in both
+of its runs (R15), and the model took its offset from a CAL-low run for both modes.
+
+The mode select now stands ahead of the sampling switches. Static LVT transmission gates put
+the pins (CAL low) or VCM (CAL high) on SELP and SELN, and the input switches sample those
+nodes on P1 and P1B in both modes, so the same gate lines switch in both modes and only the
+static CAL and CALB tell them apart. The GIN, GCAL and GCALL gates and the four CAL switches
+are gone. Before the redraw, the same copy of the old extracted netlist with the select added
+and the input gates made independent of CAL read -26.4 uV with CAL low and -21.1 uV with CAL
+high.
+
+Two other cures were weighed on paper and not built. Holding ALP and ALN at VCM in the high
+range gives each held plate a kT/C sample in both phases, 4kT/C1 a cycle at the input, as
+much as the C1 plates themselves (18.0 uV at tt in the high range), which would take the
+estimate from 39.5 to about 43.4 uV and sndr_high at tt below 78 dB. Matching the couplings
+would have to hold the lines of both modes within about 0.01 fF of each other on both halves
+in the extraction.
+
+Two things in the old offset bench hid the answer at ff_hot:
+
+- At the default reltol the state step of each pair of cycles scattered by about 100 uV at
+  ff_hot (same copy, CAL low, 23 pairs: mean -131 uV, median -97 uV, standard deviation
+  103 uV), since a floating island keeps whatever charge error each Newton solution leaves.
+  With reltol at 3e-4, 2e-4 and 1e-4 the same run read -180 +- 3.4, -172 +- 0.5 and
+  -170 +- 0.3 uV, with 1.8, 2.3 and 3.1 times the time points a cycle.
+- Its live load integrator runs into its rails within some 30 cycles, and after cycle 60 single
+  pairs read 100 to 160 uV off even at tt.
+
+The calcode bench and the model's offset run therefore use reltol 2e-4 and hold their next
+stage in reset, as the model's block runs do. At ff_hot in the high range the pair steps of the
+CAL-high segment settled from 263.7 to 259.7 uV within the first ten cycles after RST and then
+held within 1 uV.
+
+CAL's falling edge itself couples once into ALP and ALN. It leaves a one-time step in the state
+(about 1 mV at the input for one pair of cycles at ff_hot in the high range) and moves no
+offset, so each segment's window starts after it.
 
 Noise of the first integrator
 -----------------------------

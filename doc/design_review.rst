@@ -328,3 +328,9 @@ noise estimate's code. R26 came from four scratch spectrum runs made after that 
      - tests/test_noise.py (five known networks through the estimate's own functions) and
        the charge-count estimate. Built: the excess came from multiplying noise at GHz by
        the 1 MHz C_X (design notes, "Charge count of the noise estimate").
+   * - R27
+     - C1L's floating plates coupled unequally to GIN and GCAL, each switching in one mode,
+       so the search nulled an offset 0.42 mV from the pins'.
+     - serious
+     - Static input select before the sampling switches.
+     - calcode (pin_offset_at_cal_code); calibration (residual_offset).

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from dogwatch import measure, post, spice
+from dogwatch import calcode, measure, post, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches", "model")
@@ -322,6 +322,14 @@ def first_parameters(data, full_scale, dc_transfer):
     return parameters, figures
 
 
+def offset_parameters(data):
+    """offset_cal1 and offset1 as model state steps, from the calcode deck's CAL-high and
+    CAL-low segments; the first integrator inverts."""
+    cal, pins = (-np.polyfit(np.arange(samples.size), samples, 1)[0] / (2 * REFERENCE)
+                 for samples in calcode.segment_states(data))
+    return {"offset_cal1": cal, "offset1": pins}
+
+
 def second_parameters(data):
     """Gain, reference, leak, settling and offset of the second integrator."""
     require(data, ["time", "s2", "cm2"])
@@ -344,9 +352,10 @@ def second_parameters(data):
     return parameters, figures
 
 
-def block_parameters(folder, header, netlist, lowrange):
+def block_parameters(folder, header, netlist, lowrange, offsets=False):
     """Run every block deck in folder at one corner and range; returns the model's parameters,
-    further figures and each run's CPU seconds."""
+    further figures and each run's CPU seconds. With offsets, offset1 and offset_cal1 come from
+    a run of the calcode deck at its tighter tolerance, with the trim string's ends at VCM."""
     if lowrange not in FULL_SCALES:
         raise ValueError(f"lowrange = {lowrange}: must be 0 or 1")
     full_scale = FULL_SCALES[lowrange]
@@ -366,6 +375,19 @@ def block_parameters(folder, header, netlist, lowrange):
         {"lowrange": lowrange, "vfs": full_scale, "uin": INPUT_LEVEL})
     first, first_figures = first_parameters(read_record(run_folder, "first.txt"), full_scale,
                                             dc["dac"])
+
+    if offsets:
+        offset_folder = os.path.join(folder, "offsets")
+        try:
+            data, cpu["offsets"] = calcode.simulate(
+                offset_folder, "offsets", header, netlist,
+                calcode.segment_parameters(lowrange, (1, 32), (0, 32), span=0))
+        except (spice.SimulationError, OSError) as error:
+            raise BlockRunError(f"offsets: {error}") from None
+        first.update(offset_parameters(data))
+        for name in ("offset_cal1", "offset1"):
+            first_figures[f"{name}_uv"] = input_referred_uv(first[name], first["input_gain"],
+                                                            full_scale)
 
     run_folder, _, cpu["second"] = run_deck(folder, "second", header, netlist,
                                             {"xin": STATE_LEVEL})
@@ -393,6 +415,8 @@ def write_parameters(path, parameters, corner="unnamed corner"):
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m dogwatch.blocks")
     parser.add_argument("--out", required=True, help="parameter file to write")
+    parser.add_argument("--offsets", action="store_true",
+                        help="offset1 and offset_cal1 from the calcode deck")
     options = parser.parse_args(arguments)
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
                                  "SIGNOFF_LOWRANGE") if not os.environ.get(name)]
@@ -412,7 +436,7 @@ def main(arguments):
         os.makedirs(folder, exist_ok=True)
         parameters, figures, cpu = block_parameters(
             folder, os.path.abspath(os.environ["SIGNOFF_HEADER"]),
-            os.path.abspath(os.environ["SIGNOFF_NETLIST"]), lowrange)
+            os.path.abspath(os.environ["SIGNOFF_NETLIST"]), lowrange, options.offsets)
         write_parameters(options.out, parameters, corner)
     except (BlockRunError, ValueError, OSError) as error:
         raise SystemExit(f"blocks: {error}") from None

@@ -36,13 +36,15 @@ def report(name, value):
 
 # PARAMETERS FROM BLOCK RUNS
 
-def block_parameters(folder, noise):
+def block_parameters(folder, noise, offsets=False):
     """Run the block benches of this corner and range and write the model's parameter file.
     Noise comes from the noise estimate, or is left at zero for a comparison with the
-    transistors, whose transient is noiseless."""
+    transistors, whose transient is noiseless. With offsets, the first integrator's offsets in
+    and out of CAL come from their own run."""
     path = os.path.join(folder, "model_parameters.txt")
-    run = subprocess.run([sys.executable, "-m", "dogwatch.blocks", "--out", path],
-                         capture_output=True, text=True)
+    command = [sys.executable, "-m", "dogwatch.blocks", "--out", path]
+    run = subprocess.run(command + (["--offsets"] if offsets else []), capture_output=True,
+                         text=True)
     with open(os.path.join(folder, "blocks.log"), "w") as log:
         log.write(run.stdout + run.stderr)
     if run.returncode != 0:
@@ -138,12 +140,17 @@ def input_referred(charge, parameters, lowrange):
 
 def calibration():
     folder, lowrange = environment()
-    path, _ = block_parameters(folder, noise=True)
+    path, _ = block_parameters(folder, noise=True, offsets=True)
     parameters = read_parameters(path)
-    own = input_referred(parameters.get("offset1", 0.0), parameters, lowrange)
+    # The pins see offset1, the search offset_cal1. The added offset brings the pins' total to
+    # the specification's 1.5 mV, and the residual is judged at the pins.
+    own = input_referred(parameters["offset1"], parameters, lowrange)
+    cal_own = input_referred(parameters["offset_cal1"], parameters, lowrange)
     binary = model.build(folder, "calibration_run",
                          [model.MODEL, "rtl/dogwatch_cal.sv", "benches/calibration_run.sv"])
     print("figures of this bench come from the model, with parameters from block runs")
+    report("pin_offset_uv", 1e6 * own)
+    report("cal_offset_uv", 1e6 * cal_own)
     residuals, distances = [], []
     for sign, name in ((1, "positive"), (-1, "negative")):
         output = model.simulate(binary, folder, f"calibration_{name}.log", parameters=path,

@@ -50,7 +50,8 @@ DECK_ROLES = {"xref1": "plate", "rinp": "plate", "rinn": "plate",
 # holds less than C_X. S4 counts only through the charge on P in P1, since the dump network
 # sets the island charge again whatever S4 left on C3.
 X_SOURCES = ("ota", "c2_switch", "c3_switch", "reference", "bias", "next_stage", "other")
-PLATE_NODES = {"ap", "an", "alp", "aln", "tp", "tn"}
+# The input select's switches sit in series with the input switches, behind the same plates.
+PLATE_NODES = {"ap", "an", "alp", "aln", "tp", "tn", "selp", "seln"}
 
 # The node whose charge each network leaves behind: S3 opens P (C2) at the end of the transfer,
 # S5 opens R (C3) at the end of the dump.

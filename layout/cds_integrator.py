@@ -168,16 +168,14 @@ def gate_p(out, a, b):
             fet(P, 2, 0.15, 1, out.rstrip("B"), out, "VDD")]
 
 
-PLATE_GATES = [("GINB", "P1", "CALB", "GIN_X"), ("GCALB", "P1", "CAL", "GCAL_X"),
-               ("GINLB", "GIN", "LOWRANGE", "GINL_X"), ("GCALLB", "GCAL", "LOWRANGE", "GCALL_X"),
-               ("GDLB", "P2", "LOWRANGE", "GDL_X")]
+PLATE_GATES = [("GINLB", "P1", "LOWRANGE", "GINL_X"), ("GDLB", "P2", "LOWRANGE", "GDL_X")]
 
 # The switches on the virtual grounds and the input switches come first in the row, under the
 # input pair and the input array, so that X and the floating plates of C1L stay short. The
 # switches on the plates of C2 and C3 stand apart, so that each sees only its own gate. Each
 # half's switches on the plate of C1L stand apart from the devices before them and have the
-# same device to their right, its own input switch on GIN, so the floating plates of the two
-# halves see the same neighbours.
+# same device to their right, its own input switch on P1, so the floating plates of the two
+# halves see the same neighbours. The static input select follows each half's plate switches.
 switches_n = [
     fet(N, 2, 0.15, 1, "PP", "S3", "XP", gap=1.5),
     fet(N, 2, 0.15, 1, "RP", "S5", "XP", gap=1.5),
@@ -186,12 +184,12 @@ switches_n = [
 ]
 for side, pin in (("P", "INP"), ("N", "INN")):
     switches_n += [
-        fet(NL, 1, 0.15, 1, "AL" + side, "GINL", pin, gap=1.5),
-        fet(NL, 1, 0.15, 1, "AL" + side, "GCALL", "VCM"),
+        fet(NL, 1, 0.15, 1, "AL" + side, "GINL", "SEL" + side, gap=1.5),
         fet(NL, 1, 0.15, 1, "AL" + side, "GDL", "VCM"),
-        fet(NL, 1, 0.15, 1, "A" + side, "GIN", pin),
-        fet(NL, 1, 0.15, 1, "A" + side, "GCAL", "VCM"),
+        fet(NL, 1, 0.15, 1, "A" + side, "P1", "SEL" + side),
         fet(NL, 1, 0.15, 1, "A" + side, "P2", "VCM"),
+        fet(NL, 1, 0.15, 1, "SEL" + side, "CALB", pin),
+        fet(NL, 1, 0.15, 1, "SEL" + side, "CAL", "VCM"),
     ]
 switches_n += [
     fet(N, 0.5, 0.15, 1, "RP", "S4", "VCMX", gap=1.5),
@@ -220,12 +218,12 @@ switches_n += [
 switches_p = []
 for side, pin in (("P", "INP"), ("N", "INN")):
     switches_p += [
-        fet(PL, 2, 0.35, 1, "AL" + side, "GINLB", pin, gap=1.5),
-        fet(PL, 2, 0.35, 1, "AL" + side, "GCALLB", "VCM"),
+        fet(PL, 2, 0.35, 1, "AL" + side, "GINLB", "SEL" + side, gap=1.5),
         fet(PL, 2, 0.35, 1, "AL" + side, "GDLB", "VCM"),
-        fet(PL, 2, 0.35, 1, "A" + side, "GINB", pin),
-        fet(PL, 2, 0.35, 1, "A" + side, "GCALB", "VCM"),
+        fet(PL, 2, 0.35, 1, "A" + side, "P1B", "SEL" + side),
         fet(PL, 2, 0.35, 1, "A" + side, "P2B", "VCM"),
+        fet(PL, 2, 0.35, 1, "SEL" + side, "CAL", pin),
+        fet(PL, 2, 0.35, 1, "SEL" + side, "CALB", "VCM"),
     ]
 switches_p += [
     fet(P, 1, 0.15, 1, "CALB", "CAL", "VDD"),

@@ -19,6 +19,8 @@ module dogwatch_modulator (
     real input_gain = 0.2;
     real reference_gain = 0.2;
     real offset1 = 0.0;
+    real offset_cal1 = 0.0;     // offset1 with CAL high, where the input select holds VCM
+    bit offset_cal1_given = 0;
     real leak1 = 0.0;
     real settling1 = 0.0;
     real noise1 = 0.0;
@@ -79,6 +81,10 @@ module dogwatch_modulator (
         else if (name == "input_gain") input_gain = value;
         else if (name == "reference_gain") reference_gain = value;
         else if (name == "offset1") offset1 = value;
+        else if (name == "offset_cal1") begin
+            offset_cal1 = value;
+            offset_cal1_given = 1;
+        end
         else if (name == "leak1") leak1 = value;
         else if (name == "settling1") settling1 = value;
         else if (name == "noise1") noise1 = value;
@@ -126,10 +132,14 @@ module dogwatch_modulator (
             step1 = 0.0;
             step2 = 0.0;
         end else begin
+            // CAL moves the first integrator's own offset, so a run in CAL needs that offset
+            if (cal && !offset_cal1_given)
+                $fatal(1, "model: CAL is high but the parameters give no offset_cal1");
             input_level = (cal ? 0.0 : vin) + offset;
 
-            step = input_gain * input_level / fullscale - reference_gain * y + offset1
-                   + trim_charge[trim] + (noise_on ? noise1 * gaussian() : 0.0);
+            step = input_gain * input_level / fullscale - reference_gain * y
+                   + (cal ? offset_cal1 : offset1) + trim_charge[trim]
+                   + (noise_on ? noise1 * gaussian() : 0.0);
             x1 = (1.0 - leak1) * x1 + (1.0 - settling1) * step + settling1 * step1;
             step1 = step;
 

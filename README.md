@@ -30,7 +30,7 @@ the OTA's offset and 1/f noise cancel and 20 pF at that node barely moves the ch
 
 | cell | contents |
 |---|---|
-| cds_integrator | first OTA (gain-boosted folded cascode, LVT PMOS input, switched-capacitor CMFB), C1, C1L, CR, CT and its dummy, C2, C3, input, trim, virtual-ground and reset switches; drawn |
+| cds_integrator | first OTA (gain-boosted folded cascode, LVT PMOS input, switched-capacitor CMFB), C1, C1L, CR, CT and its dummy, C2, C3, a static input select (the pins outside CAL, VCM in CAL), input, trim, virtual-ground and reset switches; drawn |
 | integrator2 | second OTA (folded cascode without boosters, switched-capacitor CMFB), CS2, CR2, CI2, switches |
 | ref_switches | reference plates of one integrator, at VREFP, VREFN or VCM |
 | comparator | StrongARM latch and NOR SR latch |
@@ -47,7 +47,7 @@ capacitors of both integrators, so their output common modes start settled.
 
 The first integrator is drawn by layout/cds_integrator.py, one klayout.db script, from the
 kit's own KLayout device cells. `make layout` writes build/gds/cds_integrator.gds. The cell is
-352.3 by 381.2 um (134,298 um2).
+347.4 by 374.2 um (129,998 um2).
 
 ![cds_integrator layout](doc/cds_integrator_layout.png)
 
@@ -76,7 +76,7 @@ step, written in charge. With u the input over full scale, y the bit, states in 
 0.9 V reference and the steps of each cycle written out,
 
 ```
-d1 = input_gain u - reference_gain y[n-1] + offset1 + trim_code_K + noise
+d1 = input_gain u - reference_gain y[n-1] + offset1 + trim_code_K + noise   (offset_cal1 in place of offset1 in CAL)
 x1 = (1 - leak1) x1 + (1 - settling1) d1 + settling1 d1[n-1]
 d2 = gain2 x1 - reference_gain2 y[n-1] + offset2
 x2 = (1 - leak2) x2 + (1 - settling2) d2 + settling2 d2[n-1]
@@ -93,7 +93,10 @@ bench runs them itself at its corner and range through the netlists that signoff
 - the trim DAC's DC transfer at all 64 codes, which shapes the trim's charge between the ends;
 - integrator2 from a source standing for OUT1, which gives gain2, reference_gain2, leak2,
   settling2 and offset2;
-- a five-step search of the comparator's threshold.
+- a five-step search of the comparator's threshold;
+- in the calibration bench only, one run of the calcode deck with the trim string's ends at
+  VCM, CAL high and then low, at reltol 2e-4, which gives offset_cal1 and offset1 in place of
+  the first run's offset1.
 
 leak1 is 0, since C2 is never reset and finite gain enters each cycle as C_X times the
 difference of the dump and transfer errors. A run with 20 pF on X leaked under 2e-5 a cycle,
@@ -110,7 +113,7 @@ no periodic noise analysis, so every noise figure is an estimate and says so.
 | bench | what it runs | rows |
 |---|---|---|
 | modulator | the transistor modulator from RST at half scale, then the block runs and the model from RST with the same input, its noise off, since the transient is noiseless | bitstream_mean, model_agreement, model_dc_agreement, wrong_decisions |
-| calibration | block runs, noise, then dogwatch_cal around the model from a total offset of +1.5 mV and -1.5 mV, and a count at all 64 codes | residual_offset, calibration_vs_exhaustive |
+| calibration | block runs with the offset run, noise, then dogwatch_cal around the model from a total offset at the pins of +1.5 mV and -1.5 mV, and a count at all 64 codes in CAL; the search sees offset_cal1 and the residual is judged at the pins | residual_offset, calibration_vs_exhaustive |
 | spectrum | block runs, noise, then a -6 dBFS 600 Hz sine over 500,000 cycles (300 periods, Blackman-Harris, 0 to 1.95 kHz), and a 0.9 FS sine over 50,000 | sndr_high, sndr_low, overload_swing_first, overload_swing_second |
 
 The modulator bench also prints the DC error of both free of count steps, mean(y) + (x1[end] -
