@@ -24,12 +24,50 @@ def test_worst_of_a_two_sided_row():
     assert rows.worst({"min": -1500.0, "max": 1500.0}, figures) == (-1400.0, "tt")
 
 
-def test_limit_and_source():
+def test_limit():
     assert rows.limit({"min": 85, "max": 115, "unit": "uV"}) == "85 to 115 uV"
     assert rows.limit({"max": 0}) == "at most 0"
-    assert rows.source({"figure": "spectrum.sndr_db"}) == "model"
-    assert rows.source({"figure": "modulator.agreement_pct"}) == "model"
-    assert rows.source({"figure": "modulator.mean_error_pct"}) == "transistors"
+
+
+@pytest.mark.parametrize("figure, expected", [
+    ("spectrum.sndr_db", "model"),
+    ("modulator.agreement_pct", "model"),
+    ("modulator.mean_error_pct", "extracted first integrator"),
+    ("comparator.offset_mv", "schematic"),
+    ("logic.failures", "RTL"),
+    ("flow.violations", "flow"),
+])
+def test_source(figure, expected):
+    assert rows.source({"figure": figure}, {"modulator", "offset"}) == expected
+
+
+@pytest.mark.parametrize("words, where, expected", [
+    ("met on the schematic", "extracted first integrator", "met, extracted first integrator"),
+    ("missed on the schematic", "model", "missed, model"),
+    ("missed on the schematic (stretch)", "model", "missed, model (stretch)"),
+    ("met", "RTL", "met, RTL"),
+    ("not measured", "schematic", "not measured"),
+])
+def test_status_names_the_source(words, where, expected):
+    assert rows.status(words, where) == expected
+
+
+def test_drawn_benches_follow_decks_includes_and_cells(tmp_path, monkeypatch):
+    monkeypatch.setattr(rows, "ROOT", str(tmp_path))
+    (tmp_path / "top.inc").write_text("Xint1 a b cds_integrator\n")
+    (tmp_path / "deep.sp").write_text("title\n.include top.inc\n")
+    (tmp_path / "alone.sp").write_text("title\nXc a b comparator\n")
+    config = tmp_path / "rows.toml"
+    config.write_text(
+        '[[cell]]\nname = "cds_integrator"\nlayout = "x.gds"\n'
+        '[[bench]]\nname = "deep"\ndeck = "deep.sp"\n'
+        '[[bench]]\nname = "alone"\ndeck = "alone.sp"\n'
+        '[[bench]]\nname = "command"\ncommand = "run"\ncell = ["bias", "cds_integrator"]\n'
+        '[[bench]]\nname = "logic"\ncommand = "run"\n')
+    assert rows.drawn_benches(str(config)) == {"deep", "command"}
+    (tmp_path / "alone.sp").write_text("title\n.include missing.inc\n")
+    with pytest.raises(ValueError):
+        rows.drawn_benches(str(config))
 
 
 def test_row_missing_from_the_table_fails(tmp_path):
@@ -41,5 +79,5 @@ def test_row_missing_from_the_table_fails(tmp_path):
     table.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n")
     with pytest.raises(ValueError):
         rows.table(str(config), str(values), str(table))
-    table.write_text("| gain | at least 50 | 55 | dB | tt | 55 | 55 | met |\n")
-    assert "     - met" in rows.table(str(config), str(values), str(table))
+    table.write_text("| gain | at least 50 | 55 | dB | tt | 55 | 55 | met on the schematic |\n")
+    assert "     - met, schematic" in rows.table(str(config), str(values), str(table))

@@ -184,7 +184,7 @@ has every row).
 | first_cm_vcm, first integrator's output common mode | 10 mV | 9.8 mV | modulator, ff_hot, high range |
 | trim_monotonic, 8 mismatch samples a corner | rising | rising in all 24 | trim_taps |
 | trim_step, input-referred | 85 to 115 uV | 93.7 uV (ff_hot) to 106.7 uV (ss_cold) | trim |
-| cal_input_shift, 4 samples a corner (R15) | 15 uV | 0.11 uV | calshift, ss_cold |
+| cal_input_shift, change in the CAL offset between the pins at VCM and at plus or minus 0.2 V, CAL high in both, 4 samples a corner (R15) | 15 uV | 0.11 uV | calshift, ss_cold |
 | calshift_cm_settled and trim_cm_settled | 10 mV | 3.0 and 3.7 mV | calshift at ss_cold, trim at tt |
 | comparator_offset, 3 sigma over 16 samples | 20 mV | 9.4 mV | comparator, ss_cold |
 | comparator_decision, 1 mV | 5 ns | 0.88 ns | comparator, ss_cold |
