@@ -68,7 +68,7 @@ Xnext vdd 0 out1p out1n x2next_p x2next_n o2next_p o2next_n o2next_p o2next_n cm
 * The state is read late in P1 of each cycle, and the run ends with P1 of cycle {cycles}.
 * At the default reltol the state step of each pair of cycles scattered by 100 uV at ff_hot,
 * since a floating island keeps whatever charge error each Newton solution leaves. At 2e-4 it
-* held to 0.5 uV, within 2 uV of its value at 1e-4.
+* held to 0.5 uV, within 2 uV of its value at 1e-4, for 2.3 times the time points.
 .csparam stop={cycles*1u+0.5u}
 .option klu reltol=2e-4
 .control

@@ -34,16 +34,18 @@ XM10 VBN2 VBN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * One half of ota_main scaled by 3/28, so that the tail share is three whole fingers of the
 * tail's 16/2 and every other device is the half's total width times 3/28, 30 uA in all. Its
 * output is tied to the sink gate, so VBAL1 settles where the OTA's CMFB control node balances
-* one half's currents: within 1 mV of the balance that the noise deck's operating point finds
-* at tt, ss_cold and ff_hot. A tail share of 44.8/2 in one finger read 2 mV low, the narrow-width
-* effect of the wider finger. The CMFB refreshes to VBAL1 and RST holds the control node there.
-* Scale again whenever the OTA's sinks, sources, tail, input pair or cascodes change.
+* one half's currents. At 3/28 throughout it read within 1 mV of the balance that the noise
+* deck's operating point finds at tt, ss_cold and ff_hot, and the outputs' common mode still
+* sat 1 to 7 mV above VCM at the ends of the phases in operation, so the sink is drawn 1.9 %
+* narrower. A tail share of 44.8/2 in one finger read 2 mV low, the narrow-width effect of the
+* wider finger. The CMFB refreshes to VBAL1 and RST holds the control node there. Scale again
+* whenever the OTA's sinks, sources, tail, input pair or cascodes change.
 * tail share, 3 of the half's 28 fingers of 16/2
 XMRT BTS VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3
 * input device with its gate at the island common mode, 150/0.35 LVT times 3/28, own well
 XMRI BF VCMX BTS BTS sky130_fd_pr__pfet_01v8_lvt w=8.04 l=0.35 ad=2.332 as=2.332 pd=16.66 ps=16.66 m=2
-* sink, 50/2 times 3/28
-XMRS BF VBAL1 VSS VSS sky130_fd_pr__nfet_01v8 w=5.36 l=2 ad=1.554 as=1.554 pd=11.3 ps=11.3
+* sink, 50/2 times 3/28 less 1.9 %; 1.7 % lowered the common mode by 3.6 mV at ff_hot
+XMRS BF VBAL1 VSS VSS sky130_fd_pr__nfet_01v8 w=5.26 l=2 ad=1.525 as=1.525 pd=11.1 ps=11.1
 * NMOS cascode, 40/1 LVT times 3/28
 XMRNC VBAL1 BGN BF VSS sky130_fd_pr__nfet_01v8_lvt w=4.29 l=1 ad=1.244 as=1.244 pd=9.16 ps=9.16
 * PMOS cascode, 150/0.35 LVT times 3/28, own well

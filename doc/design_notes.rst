@@ -322,24 +322,85 @@ estimate from 39.5 to about 43.4 uV and sndr_high at tt below 78 dB. Matching th
 would have to hold the lines of both modes within about 0.01 fF of each other on both halves
 in the extraction.
 
-Two things in the old offset bench hid the answer at ff_hot:
+Two things make the offset bench's figures coarse at ff_hot, and the new bench avoids both:
 
 - At the default reltol the state step of each pair of cycles scattered by about 100 uV at
-  ff_hot (same copy, CAL low, 23 pairs: mean -131 uV, median -97 uV, standard deviation
-  103 uV), since a floating island keeps whatever charge error each Newton solution leaves.
-  With reltol at 3e-4, 2e-4 and 1e-4 the same run read -180 +- 3.4, -172 +- 0.5 and
-  -170 +- 0.3 uV, with 1.8, 2.3 and 3.1 times the time points a cycle.
-- Its live load integrator runs into its rails within some 30 cycles, and after cycle 60 single
-  pairs read 100 to 160 uV off even at tt.
+  ff_hot (the copy with the select added, CAL low, 23 pairs from cycle 10: mean -131 uV,
+  median -97 uV, standard deviation 103 uV), since a floating island keeps whatever charge
+  error each Newton solution leaves. With reltol at 3e-4, 2e-4 and 1e-4 the same deck read
+  -180, -172 and -170 uV, with standard deviations of 3.4, 0.5 and 0.3 uV over 11, 11 and
+  23 pairs, and 1.8, 2.3 and 3.1 times the time points a cycle.
+- Its load integrator runs free. In a 100-cycle run at tt, single pairs after cycle 60 read 60
+  to 160 uV away from the -28 uV of the others, and we did not find why.
 
 The calcode bench and the model's offset run therefore use reltol 2e-4 and hold their next
-stage in reset, as the model's block runs do. At ff_hot in the high range the pair steps of the
-CAL-high segment settled from 263.7 to 259.7 uV within the first ten cycles after RST and then
-held within 1 uV.
+stage in reset, as the model's block runs do. In the bench's first cut, with 16-cycle
+segments, the pair steps of the CAL-high segment at ff_hot in the high range went from 263.7
+to 259.7 uV over the first ten cycles after RST and then held within 1 uV. The offset bench
+itself is unchanged.
 
 CAL's falling edge itself couples once into ALP and ALN. It leaves a one-time step in the state
 (about 1 mV at the input for one pair of cycles at ff_hot in the high range) and moves no
 offset, so each segment's window starts after it.
+
+Common mode after the input select
+----------------------------------
+
+The first clean-clone run with the input select read first_cm_vcm at 10.3 to 11.2 mV at
+ss_cold in the low range and at ff_hot in both ranges, where the worst had been 9.8 mV. The
+output common mode stood 1 to 7 mV above VCM on average at the ends of the phases and moved a
+further 4 to 5 mV with the bit pattern. Short copies of the modulator deck at ff_hot in the high
+range (60 counted cycles, plain ngspice, mean and largest value at the ends of P1) showed where
+the 2.5 mV came from:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - End of P1, mean / largest, mV
+     - End of P2, mean / largest, mV
+   * - old core
+     - 3.74 / 9.10
+     - 1.82 / 4.59
+   * - new core
+     - 6.24 / 10.50
+     - 3.95 / 6.19
+   * - new core, input switches on a NAND and inverter as before
+     - 6.11 / 9.39
+     - 3.72 / 5.57
+   * - new core, the CMFB control node's couplings to P1, P2 and P2B moved to VSS
+     - 6.56 / 10.99
+     - 4.07 / 5.72
+   * - new core with 0.19 fF from P1 to the CMFB control node
+     - 3.77 / 7.60
+     - 3.10 / 5.54
+
+On the old core the GIN and GCAL lines coupled 0.19 fF each into the CMFB control node, and
+GIN rose with every P1 outside CAL. That charge lowered the common mode during P1 by about its
+own value over CC, and the row had been met by that accident of routing. The common mode's
+offset in operation comes from elsewhere, since removing the new core's clock couplings to the
+node moved it by only 0.3 mV.
+
+The replica's sink is now 1.9 % narrower than 3/28 of the OTA's, so VBAL1 sits a few mV above
+the DC balance and the outputs come back toward VCM in operation. In the same copies a sink
+1.7 % narrower moved the means to 2.60 and 0.21 mV (largest 7.49 mV), and 3.4 % narrower to
+-1.71 and -3.86 mV. The modulator bench with this sink, the merged netlist of "CI time after
+the input select" and the model's own offsets run, at the three corners in both ranges through
+`signoff sim`, read first_cm_vcm at 5.2 to 9.0 mV (worst at ff_hot, high range).
+
+Model agreement at one count
+----------------------------
+
+The same run read model_agreement at 1.56 % FS at ff_hot in the low range, two counts, while
+model_dc_agreement, free of count steps, read 0.023 % FS there. One count of the 256 is
+0.78 % FS, and replays of the model with that run's parameters moved its count by one for
+some 15 uV of offset1. The first block run reads offset1 from two pairs of cycles at the default
+reltol, and at ff_hot that read 91 uV above the offset run at reltol 2e-4 in the high range
+and 57 uV above it in the low range. Replayed against the same transistor bits with the offset run's offset1, every corner
+and range came within one count. The modulator bench now takes offset1 from the offset run,
+as the calibration bench does. Its runs at the three corners in both ranges through `signoff
+sim`, on the merged netlist, read model_agreement at one count or none (0.78 % FS at worst) and
+model_dc_agreement at 0.022 % FS.
 
 Noise of the first integrator
 -----------------------------
@@ -1004,3 +1065,66 @@ Trials dropped:
 - C1L trunks right of the X trunks matched the couplings but raised C_X by 5 fF; the mirror
   order of the four trunks lengthened the X tracks.
 - Refresh switches in mirror order in one well left the two plates 1.2 fF apart to P2B.
+
+CI time after the input select
+------------------------------
+
+The clean-clone .ci/run of a4e07a0, which added the calcode bench and the CAL-high offsets run
+to the calibration bench, took 165 minutes on this 8-core machine (spec group 7,081 s, planted
+faults 2,338 s), and the landing machine stopped it at its 7,200 s limit, after a spec group of
+6,795 s. Most of the time was not new work. The comparator bench, which did not change, took
+77 CPU seconds a run alone here against 36 when the earlier records were made, so these
+machines now run at under half that speed. Two faults in how the runs spent it stood out.
+
+- Magic's netlist of the first integrator carries every finger as its own instance: 294 MOSFETs
+  for 132 distinct devices, four of them dummies. Each finger is a BSIM4 instance with its own
+  internal nodes and its own parameter expansion, in every bench.
+- The trim string's planted fault reruns residual_offset at six corner-ranges, two at a time,
+  and each calibration run made its nine ngspice runs one after the other (15.6 minutes at tt),
+  so the faults took 39 minutes with six of the eight cores idle most of that time.
+
+Fixes:
+
+- layout/merge_fingers.py writes Magic's netlist with each set of fingers that share nets and
+  sizes as one instance with m and mult set to their count, and drops the dummies; `make
+  signoff` builds it from `signoff extract` and signoff/dogwatch.toml names it as the cell's
+  extracted netlist. m multiplies the device's currents, charges and noise, and mult scales the
+  kit's mismatch term to the whole device, so a sample draws one deviation for the device in
+  place of one for each finger, with the same spread. Every capacitor stays as extracted.
+- The block runs of each model bench run side by side, four at a time, and the noise estimate
+  runs beside them with its two networks side by side; each ngspice run keeps one thread and
+  its own folder.
+- The calcode bench reads two pairs of cycles a segment over 18 cycles in place of three over 22.
+
+Checks made here, not a clean-clone run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Magic's netlist
+     - Merged fingers
+   * - offset deck, tt, no mismatch (plain ngspice)
+     - 270.97 uV, cm_error 0.65 mV
+     - 270.81 uV, cm_error 0.76 mV
+   * - offset deck, tt sample 1, two runs side by side
+     - 139 s
+     - 88 s
+   * - offset_pretrim at tt, 16 samples (signoff sim)
+     - 601.6 uV (a4e07a0 run)
+     - 609.4 uV
+   * - calibration, tt, high range (signoff sim)
+     - 15.6 min, residual 18.0 uV (a4e07a0 run)
+     - 5.4 min, residual 18.4 uV
+   * - tracking deck, tt, level 0, high range, beside seven other runs
+     - 28.3 min, 0.78 % FS (a4e07a0 run)
+     - 23.8 min, 0 % FS
+   * - modulator bench, six runs together, to the end of the transistor record
+     - 27.4 min (a4e07a0 run)
+     - 28.4 min
+
+The first row is the same circuit to within the solver's scatter. A mismatch sample differs,
+since the draws now fall per device and not per finger. The whole-modulator decks gain least,
+since the rest of the modulator is unchanged: the tracking run took a sixth less, made no wrong
+decision and moved by one count, its resolution, while the six modulator runs showed no gain
+beyond this machine's drift, which has reached a quarter within an hour.

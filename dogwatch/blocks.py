@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -27,6 +28,9 @@ RUNAWAY = 10.0              # a model state this large means the loop is unstabl
 # one a cycle behind puts the whole step a cycle late.
 FIT_RESIDUAL_LIMIT = 1e-3
 LATE_SHARE_LIMIT = 0.1
+# The block runs are independent ngspice runs, each in its own folder and on one thread. Run
+# side by side, they end with the longest, which also shortens a planted fault's reruns.
+WORKERS = 4
 
 
 # SCHEDULES
@@ -363,38 +367,39 @@ def block_parameters(folder, header, netlist, lowrange, offsets=False):
         if not os.path.isfile(path):
             raise BlockRunError(f"{path}: no such file")
     cpu = {}
+    runs = {"trim_dc": {}, "first": {"lowrange": lowrange, "vfs": full_scale, "uin": INPUT_LEVEL},
+            "second": {"xin": STATE_LEVEL}, "comparator": {}}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # longest first
+        if offsets:
+            offset_run = pool.submit(calcode.simulate, os.path.join(folder, "offsets"), "offsets",
+                                     header, netlist,
+                                     calcode.segment_parameters(lowrange, (1, 32), (0, 32), span=0))
+        started = {bench: pool.submit(run_deck, folder, bench, header, netlist, values)
+                   for bench, values in runs.items()}
+        done = {}
+        for bench, future in started.items():
+            run_folder, log_text, cpu[bench] = future.result()
+            done[bench] = (run_folder, log_text)
+        if offsets:
+            try:
+                offset_data, cpu["offsets"] = offset_run.result()
+            except (spice.SimulationError, OSError) as error:
+                raise BlockRunError(f"offsets: {error}") from None
 
-    run_folder, _, cpu["trim_dc"] = run_deck(folder, "trim_dc", header, netlist, {})
-    dc = read_record(run_folder, "trim_dc.txt")
+    dc = read_record(done["trim_dc"][0], "trim_dc.txt")
     require(dc, ["code", "dac"])
     if not np.array_equal(np.round(dc["code"]), np.arange(TRIM_CODES)):
         raise ValueError("trim_dc.txt does not hold codes 0 to 63 in order")
-
-    run_folder, _, cpu["first"] = run_deck(
-        folder, "first", header, netlist,
-        {"lowrange": lowrange, "vfs": full_scale, "uin": INPUT_LEVEL})
-    first, first_figures = first_parameters(read_record(run_folder, "first.txt"), full_scale,
+    first, first_figures = first_parameters(read_record(done["first"][0], "first.txt"), full_scale,
                                             dc["dac"])
-
     if offsets:
-        offset_folder = os.path.join(folder, "offsets")
-        try:
-            data, cpu["offsets"] = calcode.simulate(
-                offset_folder, "offsets", header, netlist,
-                calcode.segment_parameters(lowrange, (1, 32), (0, 32), span=0))
-        except (spice.SimulationError, OSError) as error:
-            raise BlockRunError(f"offsets: {error}") from None
-        first.update(offset_parameters(data))
+        first.update(offset_parameters(offset_data))
         for name in ("offset_cal1", "offset1"):
             first_figures[f"{name}_uv"] = input_referred_uv(first[name], first["input_gain"],
                                                             full_scale)
-
-    run_folder, _, cpu["second"] = run_deck(folder, "second", header, netlist,
-                                            {"xin": STATE_LEVEL})
-    second, second_figures = second_parameters(read_record(run_folder, "second.txt"))
-
-    _, log_text, cpu["comparator"] = run_deck(folder, "comparator", header, netlist, {})
-    threshold_mv = comparator_threshold(log_text)
+    second, second_figures = second_parameters(read_record(done["second"][0], "second.txt"))
+    threshold_mv = comparator_threshold(done["comparator"][1])
 
     parameters = {**first, **second, "comparator_offset": threshold_mv / 1000 / REFERENCE,
                   "fullscale_v": full_scale}

@@ -15,9 +15,9 @@ CHARGE_GAIN = {0: 0.2, 1: 0.4}
 # Each segment is read over its last WINDOW_PAIRS pairs of cycles, from four cycles after the
 # RST release at cycle 4 and two after the change, whose own pair holds the step that CAL's
 # edge leaves once.
-CHANGE = 14
-CYCLES = 22
-WINDOW_PAIRS = 3
+CHANGE = 12
+CYCLES = 18
+WINDOW_PAIRS = 2
 # The code must leave the CAL offset within this share of a step, or it is not the code that
 # the search settles on.
 NULL_SHARE = 0.75

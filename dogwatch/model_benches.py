@@ -43,20 +43,26 @@ def block_parameters(folder, noise, offsets=False):
     and out of CAL come from their own run."""
     path = os.path.join(folder, "model_parameters.txt")
     command = [sys.executable, "-m", "dogwatch.blocks", "--out", path]
+    # the noise estimate runs beside the block runs
+    noise_log = os.path.join(folder, "noise.log")
+    if noise:
+        with open(noise_log, "w") as log:
+            estimate = subprocess.Popen([sys.executable, "-m", "dogwatch.noise"], stdout=log,
+                                        stderr=subprocess.STDOUT, text=True)
     run = subprocess.run(command + (["--offsets"] if offsets else []), capture_output=True,
                          text=True)
     with open(os.path.join(folder, "blocks.log"), "w") as log:
         log.write(run.stdout + run.stderr)
+    noise_code = estimate.wait() if noise else 0
     if run.returncode != 0:
         raise model.SimulationError("the block runs failed; see blocks.log")
     if not noise:
         return path, {}
-    run = subprocess.run([sys.executable, "-m", "dogwatch.noise"], capture_output=True, text=True)
-    with open(os.path.join(folder, "noise.log"), "w") as log:
-        log.write(run.stdout + run.stderr)
-    if run.returncode != 0:
+    if noise_code != 0:
         raise model.SimulationError("the noise estimate failed; see noise.log")
-    figures = post_figures(run.stdout)
+    with open(noise_log) as log:
+        text = log.read()
+    figures = post_figures(text)
     with open(path, "a") as parameters:
         for name in ("noise1", "noise2"):
             if name in figures:
@@ -101,7 +107,10 @@ def modulator():
     report("dc_error_pct", transistor_error)
 
     # MODEL
-    parameters, _ = block_parameters(folder, noise=False)
+    # The first integrator's offset comes from the offset run. The first run's two pairs of
+    # cycles at the default reltol read up to 90 uV off at ff_hot, and the model's 256-cycle
+    # count moved by one for some 15 uV of offset.
+    parameters, _ = block_parameters(folder, noise=False, offsets=True)
     binary = model.build(folder, "model_run", [model.MODEL, "benches/model_run.sv"])
     model_bits, x1, _ = model_record(folder, binary, parameters, "model_dc", cycles=RUN_CYCLES,
                                      reset_cycles=RESET_CYCLES, lowrange=lowrange,

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -598,19 +599,26 @@ def estimate(folder, temp_c, lowrange, header, netlist):
         raise ValueError(f"C_X = {cx:g} F is less than the capacitors wired to X")
     sigmas = plate_sigmas(capacitance, input_capacitance, temp_c, lowrange)
     cpu = {"island": cpu_island}
-    if extracted:
-        cells = schematic_core(netlist, os.path.join(folder, "island_schematic", "cells.spice"))
-        cx_schematic, _, cpu["island_schematic"] = island_capacitance(
-            os.path.join(folder, "island_schematic"), lowrange, header, cells)
 
     # The charge that S3 leaves on P at the end of the transfer and S5 on R at the end of the
     # dump, both 500 ns apart, is the island's charge with the sign changed.
     nets = deck_nets(NOISE_DECK, netlist)
     densities = {}
-    for phase, pairs in probed.items():
-        freq, densities[phase], cpu[f"p{phase}"] = noise_network(
-            os.path.join(folder, f"p{phase}"), phase, lowrange, header, netlist,
-            charge_probe(pairs, nets, farads_of))
+    # the two networks and the schematic's island side by side, each on one thread
+    with ThreadPoolExecutor(max_workers=len(probed) + 1) as pool:
+        networks = {phase: pool.submit(noise_network, os.path.join(folder, f"p{phase}"), phase,
+                                       lowrange, header, netlist,
+                                       charge_probe(pairs, nets, farads_of))
+                    for phase, pairs in probed.items()}
+        if extracted:
+            cells = schematic_core(netlist, os.path.join(folder, "island_schematic", "cells.spice"))
+            schematic = pool.submit(island_capacitance, os.path.join(folder, "island_schematic"),
+                                    lowrange, header, cells)
+        results = {phase: future.result() for phase, future in networks.items()}
+        if extracted:
+            cx_schematic, _, cpu["island_schematic"] = schematic.result()
+    for phase in probed:
+        freq, densities[phase], cpu[f"p{phase}"] = results[phase]
         if phase == 1:
             freq1 = freq
         elif freq.shape != freq1.shape or np.any(freq != freq1):

@@ -153,4 +153,5 @@ def test_window_drift_of_a_settling_segment():
     states = -0.2 * np.cumsum(40e-6 + extra)
     index = np.minimum((data["time"] / 1e-6).astype(int), calcode.CYCLES)
     drifting = {"time": data["time"], "s1": states[index]}
-    assert calcode.window_drift(drifting, 0) == pytest.approx(4.0)
+    # pairs two cycles apart differ by 2 uV
+    assert calcode.window_drift(drifting, 0) == pytest.approx(2.0 * (calcode.WINDOW_PAIRS - 1))
