@@ -15,7 +15,7 @@ $(VENV)/.installed: requirements.txt
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout build/extracted/cds_integrator.spice
+signoff: setup layout build/merged/cds_integrator.spice
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -59,8 +59,9 @@ build/gds/cds_integrator.gds: layout/cds_integrator.py $(LAYOUT_VENV)/.installed
 
 # Magic's netlist of the drawn first integrator with each device's parallel fingers as one
 # instance; every bench of the modulator simulates it, at under half the CPU time.
-build/extracted/cds_integrator.spice: build/gds/cds_integrator.gds layout/merge_fingers.py
+build/merged/cds_integrator.spice: build/gds/cds_integrator.gds layout/merge_fingers.py
 	signoff extract signoff/cds_integrator.toml cds_integrator --to build/magic
+	@mkdir -p $(@D)
 	python3 layout/merge_fingers.py build/magic/cds_integrator.spice $@
 
 # The kit's KLayout LVS deck, with the schematic written as M and C elements in SI units
