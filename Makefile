@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test signoff check modulator cycle-time layout lvs-klayout crossings cosim noise-seeds plots clean
+.PHONY: setup test signoff check modulator cycle-time layout lvs-klayout npc-rules crossings cosim noise-seeds plots clean
 
 setup: $(VENV)/.installed
 
@@ -19,7 +19,7 @@ signoff: setup layout build/merged/cds_integrator.spice
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: test lvs-klayout signoff
+check: test lvs-klayout npc-rules signoff
 
 modulator: setup
 	signoff sim signoff/dogwatch.toml tracking --corner tt
@@ -76,6 +76,10 @@ lvs-klayout: build/gds/cds_integrator.gds
 	@test -s $(LVS_DIR)/cds_integrator.lvsdb || { echo "no LVS report"; exit 1; }
 	@grep -q "Netlists match" $(LVS_DIR)/lvs.log || { echo "no match in $(LVS_DIR)/lvs.log"; exit 1; }
 	@echo "KLayout LVS: cds_integrator matches $(LVS_SCHEMATIC)"
+
+# NPC rules outside areaid:core that the kit's KLayout DRC deck leaves out
+npc-rules: build/gds/cds_integrator.gds
+	$(PYTHON_EXE) layout/npc_rules.py build/gds/cds_integrator.gds
 
 # CROSSINGS
 # Each bench runs once at each crossing corner, outside CI, in its own folder, so `make -j2

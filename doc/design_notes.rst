@@ -1128,3 +1128,13 @@ since the draws now fall per device and not per finger. The whole-modulator deck
 since the rest of the modulator is unchanged: the tracking run took a sixth less, made no wrong
 decision and moved by one count, its resolution, while the six modulator runs showed no gain
 beyond this machine's drift, which has reached a quarter within an hour.
+
+NPC round the gate contacts
+---------------------------
+
+The kit's KLayout transistor cells draw NPC 0.045 um round each gate contact, which is the rule
+inside areaid:core. Outside it licon.15 asks for 0.1 um, and the first integrator had 1,800
+edges short of it. Neither the kit's KLayout DRC deck nor Magic's rules flag it, since Magic
+ignores NPC when it reads GDS. layout/cds_integrator.py now widens NPC in each device cell,
+bridges gaps under 0.27 um and keeps it 0.09 um from diffusion, and `make npc-rules` checks
+the drawn cell for the four NPC rules.

@@ -64,7 +64,26 @@ def pcell(name, params):
     key = (name, tuple(sorted(params.items())))
     if key not in pcells:
         pcells[key] = layout.create_cell(name, "skywater130", params)
+        widen_npc(pcells[key])
     return pcells[key]
+
+
+# The kit's transistor cells draw NPC 0.045 um round a gate contact, the rule inside
+# areaid:core; outside it NPC must enclose a poly contact by 0.1 um. NPC stays 0.09 um from
+# diffusion, so that it spares the gate and the contacts on diffusion.
+def widen_npc(cell):
+    npc_layer = layout.layer(95, 20)
+    licon = db.Region(cell.begin_shapes_rec(layout.layer(66, 44)))
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(66, 20)))
+    diffusion = db.Region(cell.begin_shapes_rec(layout.layer(65, 20)))
+    diffusion += db.Region(cell.begin_shapes_rec(layout.layer(65, 44)))
+    gate_contacts = licon.interacting(poly).not_interacting(diffusion)
+    if gate_contacts.is_empty():
+        return
+    npc = db.Region(cell.shapes(npc_layer)) + gate_contacts.sized(100)
+    npc = npc.merged().sized(135).sized(-135) - diffusion.sized(90)
+    cell.shapes(npc_layer).clear()
+    cell.shapes(npc_layer).insert(npc)
 
 
 def place(cell, x, y):

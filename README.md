@@ -57,6 +57,9 @@ kit's own KLayout device cells. `make layout` writes build/gds/cds_integrator.gd
   another, each inside a ring of dummy units. CT sits beside its dummy.
 - Every group of devices has its guard ring, and every port is labelled on metal 4 in the top
   cell.
+- The kit's transistor cells draw NPC 0.045 um round each gate contact, the rule inside
+  areaid:core. layout/cds_integrator.py widens it in each device cell to 0.1 um, bridges gaps
+  under 0.27 um and keeps it 0.09 um from diffusion.
 - The plates that S3 and S5 join to the virtual grounds, the floating plates of C1L and the CMFB
   control node have VSS shield tracks. The virtual grounds keep two empty tracks either side.
 - The CMFB's switched capacitors stand right above their switches, at the right end of the
@@ -64,7 +67,9 @@ kit's own KLayout device cells. `make layout` writes build/gds/cds_integrator.gd
 
 signoff/cds_integrator.toml checks the cell with the kit's KLayout DRC deck and Magic's full
 rules, matches it in netgen and simulates its extracted netlist. `make lvs-klayout` runs the
-kit's KLayout LVS deck and fails on any mismatch or missing report. CI runs both. Every bench of
+kit's KLayout LVS deck and fails on any mismatch or missing report. `make npc-rules` runs
+layout/npc_rules.py, which checks the NPC rules outside areaid:core that the kit's KLayout deck
+leaves out (licon.15, npc.1, npc.2 and licon.4) and fails on any violation. CI runs all three. Every bench of
 signoff/dogwatch.toml simulates the extracted netlist (capacitance only). Magic's netlist holds
 294 MOSFETs, one for each finger, against the schematic's 130 instances; layout/merge_fingers.py
 writes each set of fingers that share nets and sizes as one instance with m and mult set to
