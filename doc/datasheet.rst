@@ -97,10 +97,9 @@ Operating conditions
 Results
 -------
 
-The row table is from the clean-clone .ci/run of commit a4e07a0 with an empty HOME, the first
-with the input select, on Magic's netlist of the first integrator with every finger. The other
-figures below are from the clean-clone run of commit 5bc8673, before the input select, where
-each section says so. The first integrator is simulated as extracted from its layout
+The row table is from the clean-clone .ci/run of commit d535763 with an empty HOME, on the
+first integrator's extracted netlist with its fingers merged. The other figures below are from
+the clean-clone run of commit 5bc8673, before the input select, where each section says so. The first integrator is simulated as extracted from its layout
 (capacitance only) and the other blocks as schematics, with ngspice 45 at tt, ss_cold and
 ff_hot. Model figures come from the
 real-number model with parameters from block runs at the same corner. RTL and flow figures
@@ -112,19 +111,14 @@ nearest its limit over every corner, range and sample.
 Rows missed
 ~~~~~~~~~~~
 
-- sndr_high and sndr_low at ff_hot. The model reads 76.05 dB in the high range and 75.07 dB in
-  the low range there in the a4e07a0 run (76.04 and 75.04 dB in the 5bc8673 run, with 49.9 and
-  28.1 uV of estimated noise against floors of 43.6 and 25.0 uV; see Noise). Both rows are met
-  at tt (78.20 and 77.18 dB) and ss_cold (80.60 and 79.55 dB).
-  Three attempts are recorded in the design notes ("Noise of the first integrator").
-- model_agreement at ff_hot in the low range (1.56 % FS, two counts) and first_cm_vcm at
-  ss_cold in the low range and at ff_hot in both (10.32, 10.80 and 11.22 mV) in the a4e07a0 run.
-  The tree since takes the model's offsets from their own run and narrows the replica's sink in
-  the bias block (design notes, "Model agreement at one count" and "Common mode after the input
-  select"); its modulator runs are listed in the README.
-- startup. 30.3 us at ss_cold, and no figure at tt and ff_hot, where the second integrator's
-  common mode sits 24 mV above VCM and each comparator decision kicks it about 35 mV further,
-  past the row's 50 mV.
+- sndr_high and sndr_low at ff_hot. The model reads 76.06 dB in the high range and 75.08 dB in
+  the low range there in the d535763 run, with 49.7 and 28.0 uV of estimated noise against
+  floors of 43.6 and 25.0 uV (see Noise). Both rows are met at tt (78.21 and 77.21 dB) and
+  ss_cold (80.59 and 79.49 dB). Three attempts are recorded in the design notes ("Noise of the
+  first integrator").
+- startup. 24.3 us at ss_cold in the d535763 run, and no figure at tt and ff_hot. In the runs
+  at tt recorded in the design notes the second integrator's common mode sits 24 mV above VCM
+  and each comparator decision kicks it about 35 mV further, past the row's 50 mV.
 
 Model parameters
 ----------------

@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 
@@ -5,10 +6,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # A gate contact 0.17 um square on a poly pad, with NPC enclosing it by the given margin in um
 DRAW = """
-import sys
 import klayout.db as db
-sys.path.insert(0, {layout!r})
-import npc_rules
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("top")
@@ -19,18 +17,18 @@ box((66, 20), -0.3, -0.3, 0.47, 0.47)
 box((66, 44), 0, 0, 0.17, 0.17)
 box((95, 20), -margin, -margin, 0.17 + margin, 0.17 + margin)
 box((65, 20), {diffusion_x}, 0, {diffusion_x} + 1, 1)
-path = {path!r}
-layout.write(path)
-print(npc_rules.violations(path))
+layout.write({path!r})
 """
 
 
 def violations(tmp_path, margin, diffusion_x=3.0):
-    script = DRAW.format(layout=os.path.join(ROOT, "layout"), margin=margin,
-                         diffusion_x=diffusion_x, path=str(tmp_path / "cell.gds"))
-    run = subprocess.run([os.environ["PYTHON_EXE"], "-c", script], capture_output=True, text=True,
-                         check=True)
-    return eval(run.stdout)
+    path = str(tmp_path / "cell.gds")
+    python = os.environ["PYTHON_EXE"]
+    subprocess.run([python, "-c", DRAW.format(margin=margin, diffusion_x=diffusion_x, path=path)],
+                   check=True)
+    run = subprocess.run([python, os.path.join(ROOT, "layout", "npc_rules.py"), path, "--json"],
+                         capture_output=True, text=True)
+    return json.loads(run.stdout)
 
 
 def rule(found, name):

@@ -69,7 +69,8 @@ signoff/cds_integrator.toml checks the cell with the kit's KLayout DRC deck and 
 rules, matches it in netgen and simulates its extracted netlist. `make lvs-klayout` runs the
 kit's KLayout LVS deck and fails on any mismatch or missing report. `make npc-rules` runs
 layout/npc_rules.py, which checks the NPC rules outside areaid:core that the kit's KLayout deck
-leaves out (licon.15, npc.1, npc.2 and licon.4) and fails on any violation. CI runs all three. Every bench of
+leaves out (licon.15, npc.1, npc.2, and NPC 0.09 um from diffusion for licon.4) and fails on any
+violation. CI runs all three. Every bench of
 signoff/dogwatch.toml simulates the extracted netlist (capacitance only). Magic's netlist holds
 294 MOSFETs, one for each finger, against the schematic's 130 instances; layout/merge_fingers.py
 writes each set of fingers that share nets and sizes as one instance with m and mult set to
@@ -173,23 +174,20 @@ CAL high and then with CAL low and the pins at VCM. Each segment is read over it
 pairs of cycles, at reltol 2e-4. The row pin_offset_at_cal_code holds the pins' offset at that
 code to the specification's 150 uV.
 
-The clean-clone run of a4e07a0 (extracted first integrator, Magic's netlist with every finger,
-three pairs of cycles a segment) gave these figures; the offsets are input-referred.
+The clean-clone run of d535763 (extracted first integrator, merged netlist, two pairs of cycles
+a segment) gave these figures; the offsets are input-referred.
 
 | corner | range | trim step | code | CAL offset at that code | offset at the pins |
 |---|---|---|---|---|---|
-| tt | high | 100.6 uV | 30 | 40.2 uV | 40.0 uV |
-| ss_cold | high | 107.5 uV | 30 | 5.2 uV | 6.3 uV |
-| ff_hot | high | 93.9 uV | 29 | -21.6 uV | -20.3 uV |
-| tt | low | 50.4 uV | 33 | 18.5 uV | 20.0 uV |
-| ss_cold | low | 53.7 uV | 32 | -19.0 uV | -18.6 uV |
-| ff_hot | low | 47.1 uV | 33 | 1.8 uV | 4.4 uV |
+| tt | high | 100.6 uV | 30 | 41.5 uV | 40.7 uV |
+| ss_cold | high | 107.3 uV | 30 | 7.8 uV | 5.7 uV |
+| ff_hot | high | 93.7 uV | 29 | -19.8 uV | -20.0 uV |
+| tt | low | 50.5 uV | 33 | 19.0 uV | 19.7 uV |
+| ss_cold | low | 53.8 uV | 32 | -19.5 uV | -18.7 uV |
+| ff_hot | low | 47.1 uV | 33 | 1.3 uV | 3.8 uV |
 
 The pins' offset stays within 2.6 uV of the CAL offset at every corner and range, against 343
-to 513 uV in the high range before the input select. The bench now reads two pairs of cycles
-a segment over 18 cycles, to save CPU time. Run so through `signoff sim` at the three corners in
-both ranges on the merged netlist (see Layout), it found the same six codes, the pins' offset
-from -20.0 to 40.7 uV and the CAL offset within 2.5 uV of it.
+to 513 uV in the high range before the input select.
 
 ## Results
 
@@ -198,58 +196,57 @@ bench, and every other block as its schematic, with ngspice 45 at the corners tt
 ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). Rows marked
 model come from the real-number model with parameters from block runs at the same corner,
 and its noise is an estimate. "Worst" is the worst corner, range or sample, and every figure
-below is from the clean-clone .ci/run of commit a4e07a0 with an empty HOME, on Magic's netlist
-of the first integrator with every finger (doc/datasheet.rst has every row).
+below is from the clean-clone .ci/run of commit d535763 with an empty HOME, on the merged netlist
+of the first integrator (doc/datasheet.rst has every row).
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
 | bitstream_mean at half scale, both ranges | 1 % FS | 0.78 % FS (one count) | modulator |
-| model_agreement, same 256 cycles (model) | 1 % FS | 1.56 % FS at ff_hot, low range, missed; one count or none elsewhere | modulator |
-| model_dc_agreement, free of count steps (model) | 0.2 % FS | 0.023 % FS | modulator, ff_hot, low range |
+| model_agreement, same 256 cycles (model) | 1 % FS | 0.78 % FS (one count) | modulator |
+| model_dc_agreement, free of count steps (model) | 0.2 % FS | 0.022 % FS | modulator, ss_cold, low range |
 | wrong_decisions, half-scale and tracking runs | 0 | 0 in all 12 runs | modulator, tracking |
 | dc_tracking at -3/4, 0 and +1/4 FS, both ranges | 1 % FS | 0.78 % FS (one count) | tracking, tt |
 | power at 1.8 V, 27 C | 2.5 mW | 1.43 mW | tracking, tt |
-| startup | 50 us | no figure at tt and ff_hot, missed | startup |
-| offset_pretrim, 3 sigma over 16 mismatch samples | 1.5 mV | 0.71 mV | offset, ff_hot |
-| offset_cm_settled | 10 mV | 3.9 mV | offset, ss_cold |
-| charge_gain_cp, change from 0 to 20 pF at X | 0.3 % | 0.210 % | charge_gain, ff_hot |
+| startup | 50 us | 24.3 us at ss_cold; no figure at tt and ff_hot, missed | startup |
+| offset_pretrim, 3 sigma over 16 mismatch samples | 1.5 mV | 0.69 mV | offset, ff_hot |
+| offset_cm_settled | 10 mV | 4.6 mV | offset, ss_cold |
+| charge_gain_cp, change from 0 to 20 pF at X | 0.3 % | 0.211 % | charge_gain, ff_hot |
 | charge_gain_cm_settled | 10 mV | 0.14 mV | charge_gain, tt |
-| phase_margin_cp20 | 55 deg | 85.7 deg | loop, ss_cold |
-| phase_margin_bare, transfer and hold networks | 45 deg | 63.9 deg | loop, ff_hot |
-| cm_phase_margin | 45 deg | 67.0 deg | loop, ss_cold |
-| booster_margin_first, every booster loop | 45 deg | 59.1 deg | loop, ff_hot |
+| phase_margin_cp20 | 55 deg | 86.1 deg | loop, ss_cold |
+| phase_margin_bare, transfer and hold networks | 45 deg | 65.3 deg | loop, ff_hot |
+| cm_phase_margin | 45 deg | 67.5 deg | loop, ss_cold |
+| booster_margin_first, every booster loop | 45 deg | 60.1 deg | loop, ff_hot |
 | phase_margin_second | 45 deg | 89.7 deg | loop2, ff_hot |
 | cm_phase_margin_second | 45 deg | 80.8 deg | loop2, ff_hot |
 | clock_gap_p1_p2, s3_s5, s4_s5, p1r_p2 (R2, R5) | 3 ns | 5.62 ns | clock_gen, ff_hot |
-| first_cm_vcm, first integrator's output common mode | 10 mV | 11.2 mV at ff_hot, low range, missed; 10.3 and 10.8 mV also over | modulator |
+| first_cm_vcm, first integrator's output common mode | 10 mV | 9.0 mV | modulator, ff_hot, high range |
 | trim_monotonic, 8 mismatch samples a corner | rising | rising in all 24 | trim_taps |
-| trim_step, input-referred | 85 to 115 uV | 94.2 uV (ff_hot) to 107.2 uV (ss_cold) | trim |
-| cal_input_shift, change in the CAL offset between the pins at VCM and at plus or minus 0.2 V, CAL high in both, 4 samples a corner (R15) | 15 uV | 0.41 uV | calshift, ss_cold |
-| pin_offset_at_cal_code, offset at the pins at the code that nulls the CAL offset | 150 uV | 40.0 uV | calcode, tt, high range |
-| calshift_cm_settled and trim_cm_settled | 10 mV | 3.1 and 2.2 mV | calshift and trim, ss_cold |
+| trim_step, input-referred | 85 to 115 uV | 94.3 uV (ff_hot) to 107.2 uV (ss_cold) | trim |
+| cal_input_shift, change in the CAL offset between the pins at VCM and at plus or minus 0.2 V, CAL high in both, 4 samples a corner (R15) | 15 uV | 0.053 uV | calshift, tt |
+| pin_offset_at_cal_code, offset at the pins at the code that nulls the CAL offset | 150 uV | 40.7 uV | calcode, tt, high range |
+| calshift_cm_settled and trim_cm_settled | 10 mV | 2.9 and 2.3 mV | calshift at ss_cold, trim at ff_hot |
 | comparator_offset, 3 sigma over 16 samples | 20 mV | 9.4 mV | comparator, ss_cold |
 | comparator_decision, 1 mV | 5 ns | 0.88 ns | comparator, ss_cold |
 | bit_delay after CLK rising (R21) | 10 ns | 7.9 ns | comparator, ss_cold |
 | bias currents | design value within 15 % | 9 % off (ibn2, ff_hot) | bias |
 | bias_vcmx | 0.35 to 0.45 V | 0.3999 V | bias |
-| residual_offset from plus and minus 1.5 mV, search on the CAL offset, judged at the pins (model) | 150 uV | 55.1 uV | calibration, ss_cold, high range |
-| calibration_vs_exhaustive, stretch (model) | 2 LSB | 1 LSB | calibration |
-| sndr_high, -6 dBFS 600 Hz (model, noise estimated) | 78 dB | 78.20 dB at tt, 80.60 at ss_cold met; 76.05 dB at ff_hot, missed | spectrum |
-| sndr_low (model, noise estimated) | 76 dB | 77.18 dB at tt, 79.55 at ss_cold met; 75.07 dB at ff_hot, missed | spectrum |
-| overload_swing_first and second, 0.9 FS sine (model) | 0.25 and 0.45 V | 0.220 and 0.401 V | spectrum |
+| residual_offset from plus and minus 1.5 mV, search on the CAL offset, judged at the pins (model) | 150 uV | 50.6 uV | calibration, ff_hot, high range |
+| calibration_vs_exhaustive, stretch (model) | 2 LSB | 0 LSB | calibration |
+| sndr_high, -6 dBFS 600 Hz (model, noise estimated) | 78 dB | 78.21 dB at tt, 80.59 at ss_cold met; 76.06 dB at ff_hot, missed | spectrum |
+| sndr_low (model, noise estimated) | 76 dB | 77.21 dB at tt, 79.49 at ss_cold met; 75.08 dB at ff_hot, missed | spectrum |
+| overload_swing_first and second, 0.9 FS sine (model) | 0.25 and 0.45 V | 0.219 and 0.361 V | spectrum |
 | logic_bench and logic_reset | 0 | 0 and 0 | logic |
 | flow_violations | 0 | 0 | flow |
 | setup and hold slack, slow and fast, 5 % derate | 0 ns | 0.127 ns (hold, fast) | flow |
 
-The same run's signoff/cds_integrator.toml passed KLayout and Magic DRC, netgen LVS, the planted
-layout fault and phase_margin_cp20 on the drawn core alone, and signoff/passives.toml passed its
+In the same run the drawn first integrator passed KLayout LVS and the NPC rules (no
+violation), and signoff/cds_integrator.toml passed KLayout and Magic DRC, netgen LVS, the planted
+layout fault and phase_margin_cp20 on the drawn core alone. signoff/passives.toml passed its
 three rows at the crossings of transistor and passive corners (hold margin, booster margin, VCMX).
-signoff/dogwatch.toml ended SIGNOFF FAIL with 45 of 50 spec items passed: startup, sndr_high and
-sndr_low failed under their rows in signoff/pending, and model_agreement and first_cm_vcm failed
-outside it. It caught its three planted faults (S4 driven from S5, the trim string's ends
-exchanged, the last count at the lower neighbour). The tree since takes the model's offsets in
-the modulator bench from their own run and narrows the replica's sink in the bias block; the
-runs that check both are listed under Open items.
+signoff/dogwatch.toml ended SIGNOFF OPEN with 47 of 50 spec items passed: startup, sndr_high and
+sndr_low failed under their rows in signoff/pending, and nothing failed outside it. It caught its
+three planted faults (S4 driven from S5, the trim string's ends exchanged, the last count at the
+lower neighbour).
 
 `make crossings`, outside CI, runs the shortest bench of each block once at six crossings of
 process, supply, temperature and passives that the specification's ranges allow. Its run of
@@ -287,51 +284,46 @@ code is in dogwatch/ and its tests are in tests/.
 
 ## Simulation time
 
-CI runs `make check`. A clean-clone .ci/run of commit a4e07a0 with an empty HOME took 165 minutes
-on this 8-core machine (spec group 7,081 s, planted faults 2,338 s) and exited 2, with
-signoff/dogwatch.toml at SIGNOFF FAIL on model_agreement and first_cm_vcm, which the tree has
-fixed since (design notes, "Common mode after the input select" and "Model agreement at one
-count"). The landing machine stopped the same commit at its 120-minute limit, after a spec
-group of 6,795 s. Both machines ran at under half the speed of the earlier records: the
-comparator bench, unchanged, took 77 CPU seconds a run alone against 36 (design notes, "CI time
-after the input select").
+CI runs `make check`. A clean-clone .ci/run of commit d535763 with an empty HOME took 3,585 s
+(60 minutes) on this 8-core machine and exited 0. Its spec group took 2,946 s, the planted
+faults 376 s, and the rest (setup, tests, layout, KLayout LVS, NPC rules, extraction, the
+cds_integrator and passives configurations) about 260 s.
 
-Since that run every bench simulates the first integrator with its fingers merged into one
-instance for each device, the model benches run their block runs and noise estimate side by
-side, and the calcode bench reads shorter segments. No clean-clone run of this tree was made
-here. Side-by-side checks of single runs give the offset deck 37 % less CPU time and a
-calibration run at tt 5.4 minutes in place of 15.6, so the planted faults, six calibration runs
-two at a time, should take under half of their 39 minutes. The whole-modulator decks, over a
-third of the time, gained a sixth at most. From the run-minutes below we expect the spec group
-near 96 minutes on this machine at the speed of the a4e07a0 run and the whole run near 120
-minutes, at the limit, so the whole-modulator decks come next.
+This machine's speed drifts, and it ran fast in that hour. The comparator bench, the same deck
+in both runs, took 42.2 run-minutes there against 79.1 in the clean-clone run of a4e07a0. At
+the a4e07a0 run's speed the d535763 run would take about 1.9 times as long, near 112 minutes,
+inside the 120-minute limit by a small margin. The landing machine ran 9e2a16a, whose decks and
+extracted netlist are those of d535763, in 6,076 s.
 
 ### Where the time goes
 
-Wall time of each bench's runs, summed over its runs, from the run folders of the clean-clone
-run of a4e07a0 on this machine, with all 8 cores busy.
+Wall time of each bench's runs, summed over its runs, from the run folders of the two
+clean-clone runs on this machine, with all 8 cores busy. Since a4e07a0 every bench simulates
+the first integrator with its fingers merged into one instance for each device, the model
+benches run their block runs and noise estimate side by side, and the calcode bench reads two
+pairs of cycles a segment over 18 cycles.
 
-| bench | runs | run-minutes |
-|---|---|---|
-| modulator (transistors, then block runs and the model) | 6 | 186.1 |
-| tracking | 6 | 168.1 |
-| offset | 48 | 114.4 |
-| calshift | 12 | 96.9 |
-| calibration | 6 | 90.9 |
-| comparator | 51 | 79.1 |
-| calcode | 6 | 66.4 |
-| spectrum | 6 | 60.8 |
-| startup | 3 | 26.3 |
-| charge_gain | 3 | 19.1 |
-| trim | 3 | 13.3 |
-| loop, flow, logic, clock_gen, trim_taps, loop2, bias | 38 | 18.7 |
-| all spec runs | 188 | 939.9 |
-| spec group, wall | | 7,081 s |
-| planted faults, wall | 3 | 2,338 s |
-| whole .ci/run, wall | | 165 minutes |
+| bench | runs | run-minutes, d535763 | run-minutes, a4e07a0 |
+|---|---|---|---|
+| modulator (transistors, then block runs and the model) | 6 | 75.0 | 186.1 |
+| tracking | 6 | 62.0 | 168.1 |
+| comparator | 51 | 42.2 | 79.1 |
+| calibration | 6 | 40.8 | 90.9 |
+| calshift | 12 | 36.7 | 96.9 |
+| offset | 48 | 34.9 | 114.4 |
+| spectrum | 6 | 28.4 | 60.8 |
+| calcode | 6 | 24.3 | 66.4 |
+| charge_gain | 3 | 18.9 | 19.1 |
+| startup | 3 | 9.0 | 26.3 |
+| loop, trim, flow, logic, clock_gen, trim_taps, loop2, bias | 41 | 17.0 | 32.0 |
+| all spec runs | 188 | 389.1 | 939.9 |
+| spec group, wall | | 2,946 s | 7,081 s |
+| planted faults, wall | 3 | 376 s | 2,338 s |
+| whole .ci/run, wall | | 60 minutes | 165 minutes |
 
-The planted faults run after the spec group. The trim string's fault reran residual_offset as
-six calibration runs two at a time, 13 to 16 minutes each.
+The planted faults run after the spec group. In the d535763 run the trim string's fault reran
+residual_offset in 6.1 minutes, against 39 in the a4e07a0 run. The modulator and tracking decks
+still take over a third of the run-minutes.
 
 The tables below are of the earlier clean-clone runs of 134e3b6 and 60ad00e, on a faster
 machine.
@@ -407,26 +399,20 @@ quarter within the hour; compare trees only side by side.
 Everything not yet met or not yet built stands in signoff/pending with its reason, and CI prints
 that list.
 
-- startup is met at ss_cold (30.3 us) and gives no figure at tt and ff_hot. The first
-  integrator's common mode now settles within 2 mV of VCM, but the second integrator's sits
-  24 mV above VCM and each comparator decision kicks it about 35 mV further, past the row's
-  50 mV, to the end of the record (design notes, "Start-up common mode", seven variants).
-- CI time. The a4e07a0 run took 165 minutes here and hit the landing machine's 120-minute
-  limit. The tree since (merged fingers, side-by-side block runs, shorter calcode segments) has
-  had no clean-clone run; we expect it near the limit on a machine as slow as these, so the
-  whole-modulator decks, a third of the time, come next.
-- The modulator bench with the merged netlist, the model's own offsets run and the narrower
-  replica sink was run at the three corners in both ranges through `signoff sim`: bitstream_mean
-  and model_agreement one count or none, first_cm_vcm 9.0 mV at worst, no wrong decision. The
-  calcode bench ran likewise (above). Of the other benches only the offset bench at tt, the
-  calibration bench at tt in the high range and one tracking run ran on the merged netlist
-  (design notes, "CI time after the input select").
+- startup is met at ss_cold (24.3 us in the d535763 run) and gives no figure at tt and ff_hot.
+  In the runs at tt recorded in the design notes the first integrator's common mode settles
+  within 2 mV of VCM, but the second integrator's sits 24 mV above VCM and each comparator
+  decision kicks it about 35 mV further, past the row's 50 mV, to the end of the record (design
+  notes, "Start-up common mode", seven variants).
+- CI time. The d535763 run took 60 minutes here in a fast hour; at the a4e07a0 run's speed it
+  would take near 112 minutes, close to the 120-minute limit. The whole-modulator decks, over a
+  third of the run-minutes, are the next cost to cut.
 - Two plain reruns of the a4e07a0 run's offset deck at tt, sample 1, read 348.3 uV, where the
-  run itself read 393.6 uV from the same deck; the deck without mismatch read 271.0 uV in two runs made apart. We did not
-  trace whether the mismatch draw depends on more than the seed.
-- sndr_high and sndr_low are met at tt and ss_cold and missed at ff_hot (76.05 and 75.07 dB),
-  above the floors of 43.6 and 25.0 uV that the specification's capacitors leave there; three
-  attempts are recorded (design notes, "Noise of the first integrator").
+  run itself read 393.6 uV from the same deck; the deck without mismatch read 271.0 uV in two
+  runs made apart. We did not trace whether the mismatch draw depends on more than the seed.
+- sndr_high and sndr_low are met at tt and ss_cold and missed at ff_hot (76.06 and 75.08 dB in
+  the d535763 run), above the floors of 43.6 and 25.0 uV that the specification's capacitors
+  leave there; three attempts are recorded (design notes, "Noise of the first integrator").
 - In the first cycles after RST's release the first integrator's common mode still steps by a
   few mV (cm1_release_mv, printed by the modulator bench and not judged by first_cm_vcm, which
   judges the level RST leaves and the counted cycles as the plan states them). The start from
