@@ -287,7 +287,9 @@ code is in dogwatch/ and its tests are in tests/.
 CI runs `make check`. A clean-clone .ci/run of commit d535763 with an empty HOME took 3,585 s
 (60 minutes) on this 8-core machine and exited 0. Its spec group took 2,946 s, the planted
 faults 376 s, and the rest (setup, tests, layout, KLayout LVS, NPC rules, extraction, the
-cds_integrator and passives configurations) about 260 s.
+cds_integrator and passives configurations) about 260 s. A second clean-clone run, of ec9b147,
+which changed only documents and the NPC check's output, took 3,706 s (62 minutes) and exited
+0, with a spec group of 3,005 s, planted faults of 432 s and the same row table.
 
 This machine's speed drifts, and it ran fast in that hour. The comparator bench, the same deck
 in both runs, took 42.2 run-minutes there against 79.1 in the clean-clone run of a4e07a0. At
